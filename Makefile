@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# Makefile  keireg simulation, tables and checks
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/keireg.toml
+BENCHES := function trim startup line iq pd wakeup loop load psrr
+BLOCKS  := ptat_block vref_block erramp_block
+
+.PHONY: all gmid sim blocks test pytest signoff clean
+
+all: test
+
+# gm/ID tables
+gmid:
+	$(PYTHON) tools/gmid.py --corner tt
+	$(PYTHON) tools/gmid.py --corner ss
+	$(PYTHON) tools/gmid.py --corner ff
+
+# whole regulator at typical
+sim:
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# block benches at typical
+blocks:
+	@for bench in $(BLOCKS); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# what CI runs: the pending list is printed whatever the verdict
+test: pytest
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* regulator_probe.inc  regulator with a loop probe at FB, for AC benches
+* ------------------------------------------------------------------------------
+* The regulator is assembled from its blocks here so that the probe can open
+* the loop between the divider tap and the amplifier input. With probev and
+* probei at zero the probe is a short.
+
+.param iload=1u esr=0.1 bit2=1 bit1=0 bit0=0 probev=0 probei=0 acsupply=0
+
+* supply through its source resistance
+Rsup    supply VIN 1
+Cin     VIN 0 1u
+
+* PD held low
+Vpd     pdsource 0 0
+Rpd     pdsource PD 1k
+
+* code from parameters
+Vtrim2  trim2source 0 {bit2 * vdd}
+Vtrim1  trim1source 0 {bit1 * vdd}
+Vtrim0  trim0source 0 {bit0 * vdd}
+Rtrim2  trim2source TRIM2 1k
+Rtrim1  trim1source TRIM1 1k
+Rtrim0  trim0source TRIM0 1k
+
+* board load, folding back below 0.1 V so that a cold start is possible
+Bload   VOUT 0 I={iload}*max(0, tanh(v(VOUT)/0.05))
+Cout    VOUT esrnode 100n
+Resr    esrnode 0 {esr}
+
+* regulator
+Xptat   VIN 0 PDI PDB PG PC                                   ptat
+Xvref   VIN 0 PDI PDB PG PC VREF                              vref
+Xbias   VIN 0 PDI PDB PG PC TAIL NCAS                         bias
+Xerr    VIN 0 PDI PDB PG PC VREF FBAMP TAIL NCAS GATE         erramp
+Xpass   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 PDI PDB PG GATE TAIL FBTAP pass
+Vprobe  FBTAP FBAMP 0 AC {probev}
+Iprobe  0 FBTAP 0 AC {probei}
+
+* PTAT monitor, a unit copy of the mirror on its own supply
+Vmonsup monitorsupply 0 {vdd}
+Xmon    monitor PG monitorsupply monitorsupply sg13_hv_pmos w=2u l=10u
+Vmon    monitor 0 0
