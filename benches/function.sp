@@ -23,7 +23,7 @@ Rtrim1  @TIE1@ TRIM1 10k
 Rtrim0  @TIE0@ TRIM0 10k
 
 * load 1 uA, 20 uA from 8 to 13 ms, with 1 us edges
-Bload   VOUT 0 I=v(loadlevel)*1e-6*max(0, tanh(v(VOUT)/0.05))
+Bload   VOUT 0 I=v(loadlevel)*1e-6/(1+exp(-(v(VOUT)-0.15)/0.02))
 Vlevel  loadlevel 0 PWL(0 1 8m 1 8.001m 20 13m 20 13.001m 1)
 Cout    VOUT esrnode 100n
 Resr    esrnode 0 {esr}

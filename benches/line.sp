@@ -18,8 +18,9 @@ Rtrim2  VIN TRIM2 10k
 Rtrim1  0   TRIM1 10k
 Rtrim0  0   TRIM0 10k
 
-* 1 uA load
-Iload   VOUT 0 PWL(0 0 100u 0 101u 1u)
+* 1 uA load, folding back below 0.15 V
+Vlevel  loadlevel 0 PWL(0 0 100u 0 101u 1)
+Bload   VOUT 0 I=1u*v(loadlevel)/(1+exp(-(v(VOUT)-0.15)/0.02))
 Cout    VOUT esrnode 100n
 Resr    esrnode 0 0.1
 

@@ -2,16 +2,14 @@ keireg loop gain at the FB node by Tian's method
 * ------------------------------------------------------------------------------
 * loop.sp  phase margin at codes 0, 4 and 7
 * ------------------------------------------------------------------------------
-.include "@HEADER@"
-.include "@NETLIST@"
-.include "@ROOT@/benches/regulator_probe.inc"
-.include "@NODESET@"
-
-.param iload=@ILOAD@ esr=@ESR@
-
-Vsup    supply 0 {vdd}
+.param iload=1u esr=0.1 acsupply=0
+.include benches/regulator_probe.inc
 
 .control
+* The PTAT core has a stable dead state that Newton's method finds, so the
+* operating point is taken from a 15 ms transient with the supply applied.
+optran 0 0 0 10u 15m 0
+
 set worst = 1000
 foreach code 0 4 7
   let b2 = floor($code / 4)
@@ -28,7 +26,7 @@ foreach code 0 4 7
   op
   let ip_na = i(Vmon) * 1e9
   let vout_v = v(VOUT)
-  echo "code $code: ip_na = $&ip_na, vout_v = $&vout_v"
+  echo "code $code: ip_na $&ip_na, vout_v $&vout_v"
   if ip_na lt 1
     echo "code $code: the operating point is dead"
     set worst = -1000

@@ -4,10 +4,16 @@
 * The regulator is assembled from its blocks here so that the probe can open
 * the loop between the divider tap and the amplifier input. With probev and
 * probei at zero the probe is a short.
+.include circuits/ptat.spice
+.include circuits/vref.spice
+.include circuits/bias.spice
+.include circuits/erramp.spice
+.include circuits/pass.spice
 
-.param iload=1u esr=0.1 bit2=1 bit1=0 bit0=0 probev=0 probei=0 acsupply=0
+.param bit2=1 bit1=0 bit0=0 probev=0 probei=0
 
 * supply through its source resistance
+Vsup    supply 0 {vdd} AC {acsupply}
 Rsup    supply VIN 1
 Cin     VIN 0 1u
 
@@ -23,8 +29,8 @@ Rtrim2  trim2source TRIM2 1k
 Rtrim1  trim1source TRIM1 1k
 Rtrim0  trim0source TRIM0 1k
 
-* board load, folding back below 0.1 V so that a cold start is possible
-Bload   VOUT 0 I={iload}*max(0, tanh(v(VOUT)/0.05))
+* board load, folding back below 0.15 V so that a cold start is possible
+Bload   VOUT 0 I={iload}/(1+exp(-(v(VOUT)-0.15)/0.02))
 Cout    VOUT esrnode 100n
 Resr    esrnode 0 {esr}
 

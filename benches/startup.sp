@@ -18,8 +18,8 @@ Rtrim2  VIN TRIM2 10k
 Rtrim1  0   TRIM1 10k
 Rtrim0  0   TRIM0 10k
 
-* 20 uA load, folding back below 0.1 V
-Bload   VOUT 0 I=20u*max(0, tanh(v(VOUT)/0.05))
+* 20 uA load, folding back below 0.15 V
+Bload   VOUT 0 I=20u/(1+exp(-(v(VOUT)-0.15)/0.02))
 Cout    VOUT esrnode 100n
 Resr    esrnode 0 0.1
 

@@ -21,7 +21,9 @@ Rtrim1 @TIE1@ TRIM1 10k
 Rtrim0 @TIE0@ TRIM0 10k
 
 * board load staircase
-Iload  VOUT 0 PWL(@LOAD@)
+* level in uA, folding back below 0.15 V
+Vlevel loadlevel 0 PWL(@LOAD@)
+Bload  VOUT 0 I=1e-6*v(loadlevel)/(1+exp(-(v(VOUT)-0.15)/0.02))
 Cout   VOUT esrnode 100n
 Resr   esrnode 0 {esr}
 

@@ -24,7 +24,8 @@ Rtrim1 trim1source TRIM1 1k
 Rtrim0 trim0source TRIM0 1k
 
 * board load
-Iload  VOUT 0 PWL(0 0 100u 0 101u {iload})
+Bload  VOUT 0 I={iload}*v(loadlevel)/(1+exp(-(v(VOUT)-0.15)/0.02))
+Vlevel loadlevel 0 PWL(0 0 100u 0 101u 1)
 Cout   VOUT esrnode 100n
 Resr   esrnode 0 {esr}
 

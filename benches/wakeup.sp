@@ -20,8 +20,8 @@ Rtrim2 @TIE2@ TRIM2 10k
 Rtrim1 @TIE1@ TRIM1 10k
 Rtrim0 @TIE0@ TRIM0 10k
 
-* board load; the sink folds back below 0.1 V, as logic does unpowered
-Bload  VOUT 0 I={iload}*max(0, tanh(v(VOUT)/0.05))
+* board load; the sink folds back below 0.15 V, as logic does unpowered
+Bload  VOUT 0 I={iload}/(1+exp(-(v(VOUT)-0.15)/0.02))
 Cout   VOUT esrnode 100n
 Resr   esrnode 0 {esr}
 

@@ -93,7 +93,7 @@ def evaluate(setting, code, searched):
     """Output at the nine supply and load points with the code held."""
     ends = plateau_ends(len(EVALUATION_POINTS))
     supply = staircase_pwl([vin for vin, _ in EVALUATION_POINTS], RAMP)
-    load = staircase_pwl([current for _, current in EVALUATION_POINTS], EDGE, released=RELEASE)
+    load = staircase_pwl([current * 1e6 for _, current in EVALUATION_POINTS], EDGE, released=RELEASE)
     names = [f"vout_point{index}" for index in range(len(EVALUATION_POINTS))]
     text = spicerun.render(
         "benches/trim_eval.sp", setting, SUPPLY=supply, LOAD=load, STEP=STEP, **ties(code),

@@ -1,0 +1,197 @@
+keireg pass block bench
+
+* ------------------------------------------------------------------------------
+* pass.sp  current ratios, sense limit, divider taps and power-down
+* ------------------------------------------------------------------------------
+
+.include circuits/pass.spice
+
+* --- Supply -------------------------------------------------------------------
+Vsupply   vin_src    0        PWL(0 0 20u {vdd})
+Rsupply   vin_src    VIN      10
+Cvin      VIN        0        100p
+Vpass_in  VIN        vin_pass 0
+
+* --- Power-down and trim ------------------------------------------------------
+* PD is asserted at 4100 us. The code steps from 0 to 7 every 350 us from 1300 us,
+* then rests at 5.
+Vpd       pd_ctl     0        PWL(0 0 4100u 0 4101u 1)
+Bpd       pd_src     0        V = v(vin_src)*v(pd_ctl)
+Rpd       pd_src     PD       1k
+Vt2       t2_ctl     0        PWL(0 0 2700u 0 2701u 1)
+Vt1       t1_ctl     0        PWL(0 1 1300u 1 1301u 0 2000u 0 2001u 1 2700u 1 2701u 0 3400u 0 3401u 1
++                             4100u 1 4101u 0)
+Vt0       t0_ctl     0        PWL(0 1 1300u 1 1301u 0 1650u 0 1651u 1 2000u 1 2001u 0 2350u 0 2351u 1
++                             2700u 1 2701u 0 3050u 0 3051u 1 3400u 1 3401u 0 3750u 0 3751u 1)
+Bt2       t2_src     0        V = v(vin_src)*v(t2_ctl)
+Bt1       t1_src     0        V = v(vin_src)*v(t1_ctl)
+Bt0       t0_src     0        V = v(vin_src)*v(t0_ctl)
+Rt2       t2_src     TRIM2    1k
+Rt1       t1_src     TRIM1    1k
+Rt0       t0_src     TRIM0    1k
+
+* --- PTAT stand-in ------------------------------------------------------------
+* U_T ln 8 across 2.7 MOhm of rhigh gives I_P with the corner and TC of R_P.
+Bptat     ptat_v     0        V = 8.617333e-5*(temper+273.15)*ln(8)
+Vptat     ptat_v     ptat_r   0
+Xrp       ptat_r     0        0     rhigh w=0.5e-6 l=831e-6 b=0
+Bpg       PG         0        I = i(Vptat)*max(v(PDB),0)/{vdd}
+Xpg       PG         PG       VIN   VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xpg_off   PG         PDB      VIN   VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+* --- Driver stand-in ----------------------------------------------------------
+* GATE is sunk by 2 nA (1 uA load) to 600 us, by 40 nA (20 uA) to 1000 us, by the
+* wake-up tail of 22 I_P to 1300 us and by 0.1 nA (divider only) after that. The
+* sink stops in power-down.
+Vdrv      drv        0        PWL(0 0 20u 0 40u 2 600u 2 601u 40 1000u 40 1001u 0 1300u 0 1301u 0.1)
+Vwake     wake       0        PWL(0 0 1000u 0 1001u 1 1300u 1 1301u 0)
+Bdrv      GATE       0        I = (v(drv)*1e-9 + v(wake)*22*i(Vptat))*max(v(PDB),0)/{vdd}
+
+* --- Output and tail ----------------------------------------------------------
+* VOUT is held at 1.2 V, at 0.6 V during wake-up and at 0 V from 4400 us. TAIL sits
+* at the OTA's common source. Cfb, Cpdi and Cpdb stand for the gates on those nets.
+Vout      VOUT       0        PWL(0 0 20u 1.2 1000u 1.2 1001u 0.6 1300u 0.6 1301u 1.2 4400u 1.2 4410u 0)
+Vtail     TAIL       0        PWL(0 0 20u 1.14)
+Cfb       FB         0        40f
+Cpdi      PDI        0        500f
+Cpdb      PDB        0        500f
+
+* --- Block under test ---------------------------------------------------------
+Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PG    GATE  TAIL  FB    pass
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear noinit
+save i(Vout) i(Vtail) i(Vpass_in) i(Vptat) v(GATE) v(FB) v(VIN) v(PDB) v(PDI)
+tran 1u 4700u 0 1u
+
+* --- Measures -----------------------------------------------------------------
+let ip      = -1e30
+let out_1   = -1e30
+let out_20  = -1e30
+let out_w   = -1e30
+let out_0   = -1e30
+let out_pd  = -1e30
+let tail_1  = -1e30
+let tail_20 = -1e30
+let tail_w  = -1e30
+let gate_20 = -1e30
+let gate_w  = -1e30
+let vin_set = -1e30
+let vin_pd  = -1e30
+let in_pd   = -1e30
+let in_pd0  = -1e30
+let gate_pd = -1e30
+meas tran ip      avg i(Vptat)    from=500u  to=600u  > /dev/null
+meas tran out_1   avg i(Vout)     from=500u  to=600u  > /dev/null
+meas tran tail_1  avg i(Vtail)    from=500u  to=600u  > /dev/null
+meas tran out_20  avg i(Vout)     from=900u  to=1000u > /dev/null
+meas tran tail_20 avg i(Vtail)    from=900u  to=1000u > /dev/null
+meas tran gate_20 avg v(GATE)     from=900u  to=1000u > /dev/null
+meas tran vin_set avg v(VIN)      from=900u  to=1000u > /dev/null
+meas tran out_w   avg i(Vout)     from=1200u to=1300u > /dev/null
+meas tran tail_w  avg i(Vtail)    from=1200u to=1300u > /dev/null
+meas tran gate_w  avg v(GATE)     from=1200u to=1300u > /dev/null
+meas tran out_0   avg i(Vout)     from=4000u to=4100u > /dev/null
+meas tran out_pd  avg i(Vout)     from=4300u to=4400u > /dev/null
+meas tran in_pd   avg i(Vpass_in) from=4300u to=4400u > /dev/null
+meas tran gate_pd avg v(GATE)     from=4300u to=4400u > /dev/null
+meas tran vin_pd  avg v(VIN)      from=4300u to=4400u > /dev/null
+meas tran in_pd0  avg i(Vpass_in) from=4600u to=4700u > /dev/null
+
+let fb_0 = -1e30
+let fb_1 = -1e30
+let fb_2 = -1e30
+let fb_3 = -1e30
+let fb_4 = -1e30
+let fb_5 = -1e30
+let fb_6 = -1e30
+let fb_7 = -1e30
+meas tran fb_0 avg v(FB) from=1620u to=1650u > /dev/null
+meas tran fb_1 avg v(FB) from=1970u to=2000u > /dev/null
+meas tran fb_2 avg v(FB) from=2320u to=2350u > /dev/null
+meas tran fb_3 avg v(FB) from=2670u to=2700u > /dev/null
+meas tran fb_4 avg v(FB) from=3020u to=3050u > /dev/null
+meas tran fb_5 avg v(FB) from=3370u to=3400u > /dev/null
+meas tran fb_6 avg v(FB) from=3720u to=3750u > /dev/null
+meas tran fb_7 avg v(FB) from=4070u to=4100u > /dev/null
+
+let ok = (ip gt 1e-9)*(out_1 gt -1e29)*(out_20 gt -1e29)*(out_w gt -1e29)*(out_0 gt -1e29)
+let ok = ok*(out_pd gt -1e29)*(tail_1 gt -1e29)*(tail_20 gt -1e29)*(tail_w gt -1e29)
+let ok = ok*(gate_20 gt -1e29)*(gate_w gt -1e29)*(vin_set gt -1e29)*(in_pd gt -1e29)
+let ok = ok*(in_pd0 gt -1e29)*(gate_pd gt -1e29)*(vin_pd gt -1e29)*(fb_0 gt 0.1)*(fb_1 gt 0.1)*(fb_2 gt 0.1)
+let ok = ok*(fb_3 gt 0.1)*(fb_4 gt 0.1)*(fb_5 gt 0.1)*(fb_6 gt 0.1)*(fb_7 gt 0.1)
+if ok lt 0.5
+  echo "pass bench: a measure failed"
+  quit 1
+end
+
+* The divider current is read in power-down, with the pass device off, and taken
+* off each reading. It halves at 0.6 V.
+let pass_1  = out_1 - out_pd
+let pass_20 = out_20 - out_pd
+let pass_w  = out_w - out_pd/2
+let pass_0  = out_0 - out_pd
+
+let ip_na        = ip*1e9
+let k_noload     = pass_0/0.1e-9
+let k_1ua        = pass_1/2e-9
+let k_20ua       = pass_20/40e-9
+let k_wake       = pass_w/(22*ip)
+let wake_ua      = pass_w*1e6
+let sense_1ua    = pass_1/tail_1
+let tail_20ua_ip = tail_20/ip
+let limit_ip     = tail_w/ip
+let vsg_20ua_v   = vin_set - gate_20
+let gate_wake_v  = gate_w
+let divider_na   = -out_pd*1e9
+let pd_na        = in_pd*1e9
+let pd_vout0_na  = in_pd0*1e9
+let pd_gate_mv   = (vin_pd - gate_pd)*1e3
+
+let ratio_0 = fb_0/1.2
+let ratio_1 = fb_1/1.2
+let ratio_2 = fb_2/1.2
+let ratio_3 = fb_3/1.2
+let ratio_4 = fb_4/1.2
+let ratio_5 = fb_5/1.2
+let ratio_6 = fb_6/1.2
+let ratio_7 = fb_7/1.2
+let e0 = abs(ratio_0*2.4*(1 + 0.035*(0 - 3.5)) - 1)
+let e1 = abs(ratio_1*2.4*(1 + 0.035*(1 - 3.5)) - 1)
+let e2 = abs(ratio_2*2.4*(1 + 0.035*(2 - 3.5)) - 1)
+let e3 = abs(ratio_3*2.4*(1 + 0.035*(3 - 3.5)) - 1)
+let e4 = abs(ratio_4*2.4*(1 + 0.035*(4 - 3.5)) - 1)
+let e5 = abs(ratio_5*2.4*(1 + 0.035*(5 - 3.5)) - 1)
+let e6 = abs(ratio_6*2.4*(1 + 0.035*(6 - 3.5)) - 1)
+let e7 = abs(ratio_7*2.4*(1 + 0.035*(7 - 3.5)) - 1)
+let ratio_error_pct = 100*max(max(max(e0, e1), max(e2, e3)), max(max(e4, e5), max(e6, e7)))
+
+print ip_na
+print k_noload
+print k_1ua
+print k_20ua
+print k_wake
+print wake_ua
+print sense_1ua
+print tail_20ua_ip
+print limit_ip
+print vsg_20ua_v
+print gate_wake_v
+print divider_na
+print pd_na
+print pd_vout0_na
+print pd_gate_mv
+print ratio_0
+print ratio_1
+print ratio_2
+print ratio_3
+print ratio_4
+print ratio_5
+print ratio_6
+print ratio_7
+print ratio_error_pct
+quit 0
+.endc
+
+.end
