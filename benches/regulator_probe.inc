@@ -37,9 +37,9 @@ Resr    esrnode 0 {esr}
 * regulator
 Xptat   VIN 0 PDI PDB PG PC                                   ptat
 Xvref   VIN 0 PDI PDB PG PC VREF                              vref
-Xbias   VIN 0 PDI PDB PG PC TAIL NCAS                         bias
+Xbias   VIN 0 PDI PDB PG PC TAIL NCAS PL                      bias
 Xerr    VIN 0 PDI PDB PG PC VREF FBAMP TAIL NCAS GATE         erramp
-Xpass   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 PDI PDB PG GATE TAIL FBTAP pass
+Xpass   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 PDI PDB PL GATE TAIL FBTAP pass
 Vprobe  FBTAP FBAMP 0 AC {probev}
 Iprobe  0 FBTAP 0 AC {probei}
 

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* bias.spice  OTA tail copies and driver cascode gate
+* bias.spice  OTA tail, driver cascode gate and limit line
 * ------------------------------------------------------------------------------
 
-.subckt bias VIN VSS PDI PDB PG PC TAIL NCAS
+.subckt bias VIN VSS PDI PDB PG PC TAIL NCAS PL
 
 * --- Tail ---------------------------------------------------------------------
 * Plain copies, because at VIN 1.5 V there is no room for a cascode above the pair.
@@ -20,8 +20,22 @@ Xncas_hv3  ncas_hmid2  NCAS      ncas_low    VSS   sg13_hv_nmos w=0.3u l=10u  ad
 Xncas_lv1  ncas_low    ncas_low  ncas_lmid   VSS   sg13_lv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u   $ same W/L as the output diode
 Xncas_lv2  ncas_lmid   ncas_low  VSS         VSS   sg13_lv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 
+* --- Limit line ---------------------------------------------------------------
+* The sense limit in pass hangs 2 pF of gate on its bias line, and its drain swings
+* with the pass current. On PG that kicked the PTAT into a burst oscillation at
+* 20 uA, so the limit gets its own line, a quarter-unit diode fed through an NMOS
+* mirror, which keeps PG one-way isolated from it.
+Xpl_src    pl_mid      PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter-unit copy, I_P/4
+Xpl_cas    pl_n        PC        pl_mid      VIN   sg13_hv_pmos w=0.5u l=2u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+Xpl_nd     pl_n        pl_n      VSS         VSS   sg13_hv_nmos w=1u   l=10u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ mirror 1:1, IC 0.3
+Xpl_nm     PL          pl_n      VSS         VSS   sg13_hv_nmos w=1u   l=10u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+Xpl_diode  PL          PL        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter unit at I_P/4, so PL sits at PG
+Xpl_cap    PL          VIN       cap_cmim w=12.85u l=12.85u   $ 0.25 pF holds PL through the limit's drain swing
+
 * --- Power-down ---------------------------------------------------------------
 Xncas_off  NCAS        PDI       VSS         VSS   sg13_hv_nmos w=0.3u l=1u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+Xpl_off    PL          PDB       VIN         VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+Xpln_off   pl_n        PDI       VSS         VSS   sg13_hv_nmos w=0.3u l=1u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 
 * --- Wire loads ---------------------------------------------------------------
 Cw_tail    TAIL        VSS  5f
@@ -31,5 +45,8 @@ Cw_nhmid1  ncas_hmid1  VSS  1f
 Cw_nhmid2  ncas_hmid2  VSS  1f
 Cw_nlow    ncas_low    VSS  2f
 Cw_nlmid   ncas_lmid   VSS  1f
+Cw_plmid   pl_mid      VSS  1f
+Cw_pln     pl_n        VSS  2f
+Cw_pl      PL          VSS  5f
 
 .ends bias

@@ -2,7 +2,7 @@
 * pass.spice  pass device, trim divider and power-down inputs
 * ------------------------------------------------------------------------------
 
-.subckt pass VIN VOUT VSS PD TRIM2 TRIM1 TRIM0 PDI PDB PG GATE TAIL FB
+.subckt pass VIN VOUT VSS PD TRIM2 TRIM1 TRIM0 PDI PDB PL GATE TAIL FB
 
 * --- PD and trim inputs -------------------------------------------------------
 * PD buffer
@@ -45,8 +45,8 @@ Xdiode10   GATE       GATE      diode9     VIN   sg13_hv_pmos w=1.2u l=1u    ad=
 
 * --- Sense copy and limit -----------------------------------------------------
 * The limit sits above the sense copy with its source on VIN. Below the copy its
-* source would swing with the sense current and kick PG through 2 pF of gate,
-* which upset the PTAT at no load.
+* source would swing with the sense current and kick its gate line through 2 pF.
+* The gate line PL comes from bias, apart from PG.
 Xsense11   sense1a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ five strings of three pass units, W/L 2 (1:30)
 Xsense12   sense1b    GATE      sense1a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense13   TAIL       GATE      sense1b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
@@ -62,26 +62,26 @@ Xsense43   TAIL       GATE      sense4b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=
 Xsense51   sense5a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense52   sense5b    GATE      sense5a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense53   TAIL       GATE      sense5b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xlimit01   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ unit copies of I_P, 20 I_P in all
-Xlimit02   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit03   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit04   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit05   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit06   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit07   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit08   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit09   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit10   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit11   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit12   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit13   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit14   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit15   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit16   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit17   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit18   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit19   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xlimit20   limited    PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit01   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ unit copies of I_P, 20 I_P in all
+Xlimit02   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit03   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit04   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit05   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit06   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit07   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit08   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit09   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit10   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit11   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit12   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit13   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit14   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit15   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit16   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit17   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit18   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit19   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit20   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * --- Power-down switches ------------------------------------------------------
 Xgate_off  GATE       PDB       VIN        VIN   sg13_hv_pmos w=1u   l=1u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ W/L 1, outdrives a 22 I_P sink

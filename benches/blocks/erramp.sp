@@ -56,7 +56,7 @@ Vfb       FB         fb_dc    DC 0 AC 1
 Vbias_in  VIN        vin_bias 0
 Verr_in   VIN        vin_err  0
 Vtail     tail_in    TAIL     0
-Xbias     vin_bias   0        PDI   PDB   PG    PC    tail_in  NCAS  bias
+Xbias     vin_bias   0        PDI   PDB   PG    PC    tail_in  NCAS  PL    bias
 Xerr      vin_err    0        PDI   PDB   PG    PC    VREF  FB    TAIL  NCAS  GATE  erramp
 
 .control

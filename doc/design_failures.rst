@@ -1,0 +1,62 @@
+.. ------------------------------------------------------------------------------
+.. design_failures.rst  design failures met while building keireg
+.. ------------------------------------------------------------------------------
+
+keireg design failures
+======================
+
+Each note gives the failure as it was seen in simulation, its cause and the fix that the circuits or benches now carry.
+
+1 PTAT start-up
+---------------
+
+1.1 Leakage-only start-up on a slow ramp
+   A start-up node pulled up by leakage alone never fired on the 100 ms VIN ramp at slow_cold, where the leakage is in the femtoampere range. The arm node is now held low by a 96 fF MIM capacitor while VIN ramps and by a PDI switch in power-down, and is released by a cascoded copy of the core current.
+
+1.2 Kick re-firing on a fast supply step
+   A capacitor from VIN to the kick node re-fired the kick on a 1.8 V step in 1 us, and VREF rose to 3.1 V. A leakage detector cannot tell a 33 V/s ramp from such a step, so that scheme was dropped for the capacitor-held arm node of 1.1.
+
+1.3 Pulling PG and PC to VSS
+   Starting the core by pulling the PMOS gates low pushed every unit copy in the macro to 3.6 uA at PD release at 3.3 V. The start-up now injects current into the NMOS gate and the NMOS cascode gate instead, so the 8x side and R_P limit what reaches PG to about 5 I_P.
+
+1.4 NMOS follower injectors at low supply
+   NMOS followers could not lift the NMOS cascode gate to 0.72 V at VIN 1.35 V, slow_cold. The injectors are PMOS.
+
+1.5 False detection of a running core
+   On the ff, 70 C ramp PG drifted low while PC stayed high, which cuts off the PG diode, and a latched start-up read that as a running core at VIN 0.3 V. The detector is now a cascoded copy gated by both PG and PC, the arm node holds its level with no load instead of latching, and a clamp keeps PC within one threshold of PG.
+
+2 Reference voltage
+-------------------
+
+2.1 lv NMOS stack with no zero-TC point
+   A stack of lv NMOS diodes extrapolates to about 0.38 V a device at 0 K, so no PTAT term brings a 0.5 V reference to zero slope; about +800 ppm/K remained. The CTAT part is an lv PMOS diode with its n-well on its source, which extrapolates to 0.50 V and contributes 0.25 V.
+
+2.2 Copy error in the PTAT term
+   A single unit copy gave a VREF sigma of 2.7 %, because the copy error multiplies the 0.25 V PTAT term. Four unit devices, two rows of two in series, bring it to 1.8 %.
+
+3 Error amplifier and bias
+--------------------------
+
+3.1 Driver leaving saturation at wake-up
+   At fast_hot the driver carried only 61 % of the diode current during wake-up, because NCAS at 0.83 V left the driver's drain at 0.2 V. The diode stack under NCAS was lengthened and the driver cascode widened from W/L 1 to 20, which brings it to 96 %.
+
+3.2 Driver leakage at no load
+   At fast_hot with no load an lv NMOS driver at zero gate voltage still leaks, and the pass device mirrors that 500 times. A bleed of about I_P/3 from VIN into GATE takes the leakage, and an equal pedestal into the output diode keeps the amplifier's own output current at I_pass/500.
+
+4 Pass block
+------------
+
+4.1 Sense limit under the copy kicked the PTAT
+   With the 20 I_P limit below the sense copy, its source and well followed the sense current. When the pass device turned off at no load after a wake-up, that node fell by several hundred millivolts and pulled PG through the limit's 2 pF of gate. I_P, VREF and NCAS then oscillated, the output rose to 1.32 V and, with only the divider to discharge 100 nF, stayed there for hundreds of milliseconds. The limit now sits above the copy with its source on VIN, and the no-load wake-up at tt settles at 1.224 V without ringing.
+
+4.2 Divider of 250 unit instances
+   The divider built from 97.4 kOhm unit instances made every transient bench several times slower. Each segment between taps is now one rhigh instance of the same strip width and a length in whole or half units.
+
+5 Simulation
+------------
+
+5.1 Timestep too small at ramps and PD edges
+   Transients stopped with "timestep too small" at VIN ramps and PD edges. Every charge in this macro is a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation error never limited the step. A large step then spanned a fast event, and the PSP model, which has no voltage limiting, returned NaN from a runaway Newton iterate that every retry started from. The benches run with chgtol=1e-16 and trtol=1.
+
+5.2 Operating point in the dead state
+   The PTAT core has a stable zero-current state, and ngspice's Newton iteration does not converge near the live one, so every operating point fell back to a short transient that ended dead. The AC benches take their operating point from a 15 ms transient with the supply applied (optran), and print the PTAT current so that a dead state shows.
