@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/keireg.toml
 BENCHES := function trim startup line iq pd wakeup loop load psrr
-BLOCKS  := ptat_block vref_block erramp_block
+BLOCKS  := ptat_block vref_block erramp_block pass_block
 
 .PHONY: all gmid sim blocks test pytest signoff clean
 

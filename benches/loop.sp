@@ -31,6 +31,7 @@ foreach code 0 4 7
     echo "code $code: the operating point is dead"
     set worst = -1000
   end
+  reset
   ac dec 20 0.1 10meg
   let vx1 = v(FBTAP)
   let iv1 = i(Vprobe)

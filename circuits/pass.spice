@@ -88,19 +88,18 @@ Xgate_off  GATE       PDB       VIN        VIN   sg13_hv_pmos w=1u   l=1u    ad=
 Xsense_off limited    PDB       VIN        VIN   sg13_hv_pmos w=0.5u l=1u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * --- Divider ------------------------------------------------------------------
-* 246.5 units of 97.4 kOhm (typ), 24.0 MOhm in all, with the taps for codes 0 to 7 at
-* 117, 112.5, 108.5, 104.5, 101, 97.5, 94.5 and 91.5 units above VSS, so every tap
-* ratio is set by length. Each segment is one rhigh instance of 30 um a unit, which
-* keeps the long transients fast; the drawn string meanders the same strip.
-Xdiv_tap7  VSS        tap7       VSS        rhigh w=0.5u l=2745u b=0   $ 91.5 units
-Xdiv_tap6  tap7       tap6       VSS        rhigh w=0.5u l=90u b=0
-Xdiv_tap5  tap6       tap5       VSS        rhigh w=0.5u l=90u b=0
-Xdiv_tap4  tap5       tap4       VSS        rhigh w=0.5u l=105u b=0
-Xdiv_tap3  tap4       tap3       VSS        rhigh w=0.5u l=105u b=0
-Xdiv_tap2  tap3       tap2       VSS        rhigh w=0.5u l=120u b=0
-Xdiv_tap1  tap2       tap1       VSS        rhigh w=0.5u l=120u b=0
-Xdiv_tap0  tap1       tap0       VSS        rhigh w=0.5u l=135u b=0
-Xdiv_top   tap0       VOUT       VSS        rhigh w=0.5u l=3885u b=0   $ 129.5 units
+* 24.0 MOhm at typical. Each segment between taps is one strip of the same width, with
+* R = 3.238 kOhm/um x l + 0.32 kOhm of end resistance. The lengths include the ends,
+* so every tap ratio holds within 0.005 % at each corner.
+Xdiv_tap7  VSS        tap7       VSS        rhigh w=0.5u l=2751.11u b=0   $ ratio 0.371195, code 7
+Xdiv_tap6  tap7       tap6       VSS        rhigh w=0.5u l=88.445u b=0    $ 0.383142
+Xdiv_tap5  tap6       tap5       VSS        rhigh w=0.5u l=94.335u b=0    $ 0.395883
+Xdiv_tap4  tap5       tap4       VSS        rhigh w=0.5u l=100.83u b=0    $ 0.409500
+Xdiv_tap3  tap4       tap3       VSS        rhigh w=0.5u l=108.02u b=0    $ 0.424088
+Xdiv_tap2  tap3       tap2       VSS        rhigh w=0.5u l=116.01u b=0    $ 0.439754
+Xdiv_tap1  tap2       tap1       VSS        rhigh w=0.5u l=124.915u b=0   $ 0.456621
+Xdiv_tap0  tap1       tap0       VSS        rhigh w=0.5u l=134.89u b=0    $ 0.474834, code 0
+Xdiv_top   tap0       VOUT       VSS        rhigh w=0.5u l=3892.305u b=0
 
 * --- Tap mux ------------------------------------------------------------------
 Xmux0      tap0       trim0_c   sel01      VSS   sg13_hv_nmos w=1u   l=0.5u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ W/L 2, under 100 kOhm on at VIN 1.35 V
@@ -119,9 +118,9 @@ Xmux03     sel03      trim2_c   FB         VSS   sg13_hv_nmos w=1u   l=0.5u  ad=
 Xmux47     sel47      trim2_t   FB         VSS   sg13_hv_nmos w=1u   l=0.5u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * --- FB compensation ----------------------------------------------------------
-* The capacitors split 1:1 rather than at the tap ratio because the string's own
-* 0.7 pF to substrate and the mux also load the tap. FB takes the top plates, so the
-* bottom-plate parasitic lands on VOUT and VSS.
+* Seven units to VOUT and eight to VSS, more to VOUT than the tap ratio suggests,
+* because the string's own 0.7 pF to substrate and the mux also load the tap. FB takes
+* the top plates, so the bottom-plate parasitic lands on VOUT and VSS.
 Xctop1     FB         VOUT      cap_cmim w=12.85u l=12.85u   $ 0.25 pF unit
 Xctop2     FB         VOUT      cap_cmim w=12.85u l=12.85u
 Xctop3     FB         VOUT      cap_cmim w=12.85u l=12.85u
@@ -136,6 +135,7 @@ Xcbot4     FB         VSS       cap_cmim w=12.85u l=12.85u
 Xcbot5     FB         VSS       cap_cmim w=12.85u l=12.85u
 Xcbot6     FB         VSS       cap_cmim w=12.85u l=12.85u
 Xcbot7     FB         VSS       cap_cmim w=12.85u l=12.85u
+Xcbot8     FB         VSS       cap_cmim w=12.85u l=12.85u
 
 * --- Junction areas -----------------------------------------------------------
 * Given on every MOS line above as single-finger values.

@@ -109,3 +109,34 @@ def test_wakeup_judge_unsettled_fails():
     time, (vout, current) = read_wrdata(CASES / "wakeup_first_order.dat", 2)
     with pytest.raises(MeasureError, match="still moves"):
         wakeup.judge(time, vout + time * 10, current)
+
+
+def test_finer_adds_a_maximum_step_to_plain_tran_lines_only():
+    text = "title\n.control\ntran 10u 0.043\n  tran 2u 28m\ntran 1u 5m 0 2u\n.endc\n"
+    lines = spicerun.finer(text).splitlines()
+    assert lines[2] == "tran 10u 0.043 0 1u"
+    assert lines[3] == "  tran 2u 28m 0 1u"
+    assert lines[4] == "tran 1u 5m 0 2u"
+
+
+def test_simulate_retries_once_with_a_finer_step(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(text, folder, name, minutes):
+        seen.append(text)
+        if len(seen) == 1:
+            raise spicerun.TimestepError("stopped")
+        return "vout = 1.2"
+
+    monkeypatch.setattr(spicerun, "run_deck", fake)
+    assert spicerun.simulate("t\ntran 10u 5m\n", tmp_path, "deck") == "vout = 1.2"
+    assert seen[1].splitlines()[1] == "tran 10u 5m 0 1u"
+
+
+def test_simulate_second_stop_fails(monkeypatch, tmp_path):
+    def fake(text, folder, name, minutes):
+        raise spicerun.TimestepError("stopped")
+
+    monkeypatch.setattr(spicerun, "run_deck", fake)
+    with pytest.raises(MeasureError):
+        spicerun.simulate("t\ntran 10u 5m\n", tmp_path, "deck")

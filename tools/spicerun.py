@@ -43,8 +43,37 @@ def render(template, setting, **fields):
     return text
 
 
+TIMESTEP = re.compile(r"Timestep too small")
+
+
+class TimestepError(MeasureError):
+    """A transient that ngspice abandoned for want of a smaller step."""
+
+TRAN = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+)\s*$")
+RETRY_MAX_STEP = "1u"
+
+
+def finer(text):
+    """The deck with a maximum step on every two-argument tran line."""
+    return TRAN.sub(rf"\1 0 {RETRY_MAX_STEP}", text)
+
+
 def simulate(text, folder, name, minutes=20):
-    """Run one deck in ngspice and return its output; any error or failed measure raises."""
+    """Run one deck in ngspice and return its output; any error or failed measure raises.
+
+    A transient that stops with "timestep too small" is run once more with a
+    1 us maximum step, which only makes it more accurate; a second stop raises.
+    """
+    try:
+        return run_deck(text, folder, name, minutes)
+    except TimestepError:
+        if finer(text) == text:
+            raise
+    print(f"{name}: timestep too small, run again with a {RETRY_MAX_STEP} maximum step", file=sys.stderr)
+    return run_deck(finer(text), folder, f"{name}_finer", minutes)
+
+
+def run_deck(text, folder, name, minutes):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -53,6 +82,8 @@ def simulate(text, folder, name, minutes=20):
         raise MeasureError(f"{name}: ngspice ran past {minutes} minutes") from None
     output = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(output)
+    if TIMESTEP.search(output):
+        raise TimestepError(f"{name}: ngspice stopped with timestep too small; see {folder}/{name}.log")
     if done.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited {done.returncode}; see {folder}/{name}.log")
     bad = ERROR.search(output)

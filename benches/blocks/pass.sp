@@ -30,14 +30,15 @@ Rt2       t2_src     TRIM2    1k
 Rt1       t1_src     TRIM1    1k
 Rt0       t0_src     TRIM0    1k
 
-* --- PTAT stand-in ------------------------------------------------------------
-* U_T ln 8 across 2.7 MOhm of rhigh gives I_P with the corner and TC of R_P.
+* --- Limit line stand-in ------------------------------------------------------
+* U_T ln 8 across 2.7 MOhm of rhigh gives I_P with the corner and TC of R_P. A unit
+* PMOS diode carrying I_P sets PL, as bias does.
 Bptat     ptat_v     0        V = 8.617333e-5*(temper+273.15)*ln(8)
 Vptat     ptat_v     ptat_r   0
 Xrp       ptat_r     0        0     rhigh w=0.5e-6 l=831e-6 b=0
-Bpg       PG         0        I = i(Vptat)*max(v(PDB),0)/{vdd}
-Xpg       PG         PG       VIN   VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xpg_off   PG         PDB      VIN   VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+Bpl       PL         0        I = i(Vptat)*max(v(PDB),0)/{vdd}
+Xpl       PL         PL       VIN   VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xpl_off   PL         PDB      VIN   VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * --- Driver stand-in ----------------------------------------------------------
 * GATE is sunk by 2 nA (1 uA load) to 600 us, by 40 nA (20 uA) to 1000 us, by the
@@ -57,7 +58,7 @@ Cpdi      PDI        0        500f
 Cpdb      PDB        0        500f
 
 * --- Block under test ---------------------------------------------------------
-Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PG    GATE  TAIL  FB    pass
+Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GATE  TAIL  FB    pass
 
 .control
 set num_threads=1
