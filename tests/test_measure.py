@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 # parse_values
 
 def test_values_last_line_wins():
-    text = (CASES / "ngspice_values.log").read_text()
+    text = (CASES / "ngspice_values.txt").read_text()
     values = parse_values(text, ["vout_code0", "vout_code1", "ip_na"])
     assert values["vout_code0"] == pytest.approx(1.05312)
     assert values["vout_code1"] == pytest.approx(1.09515)
@@ -21,13 +21,13 @@ def test_values_last_line_wins():
 
 
 def test_values_missing_name_fails():
-    text = (CASES / "ngspice_values.log").read_text()
+    text = (CASES / "ngspice_values.txt").read_text()
     with pytest.raises(MeasureError, match="vout_code7"):
         parse_values(text, ["vout_code0", "vout_code7"])
 
 
 def test_values_garbled_fails():
-    text = (CASES / "ngspice_garbled.log").read_text()
+    text = (CASES / "ngspice_garbled.txt").read_text()
     with pytest.raises(MeasureError, match="vout_code1"):
         parse_values(text, ["vout_code0", "vout_code1"])
 

@@ -5,5 +5,5 @@ Inputs written for the measurement tests.
 | File | Contents |
 |---|---|
 | wakeup_first_order.dat | ngspice wrdata layout, two vectors: VOUT rising as 1.2 V (1 - exp(-t/0.2 ms)) from 1 ms, and a supply current of -100 uA exp(-t/0.2 ms) - 1 uA; made by a short numpy script, so the 2% settling time is 0.2 ms ln 50 = 0.782 ms |
-| ngspice_values.log | an ngspice log excerpt with measure lines, an echo line and a repeated name |
-| ngspice_garbled.log | the same log cut short, with a value that is not a number |
+| ngspice_values.txt | an ngspice log excerpt with measure lines, an echo line and a repeated name |
+| ngspice_garbled.txt | the same log cut short, with a value that is not a number |
