@@ -31,7 +31,7 @@ Resr    esrnode 0 {esr}
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 2u 28m
+tran 2u 28m uic
 @MEASURES@
 .endc
 .end

@@ -29,7 +29,7 @@ Xmon    monitor xdut.pg monitorsupply monitorsupply sg13_hv_pmos w=2u l=10u
 Vmon    monitor 0 0
 
 .control
-tran 10u 40m
+tran 10u 40m uic
 meas tran supply avg i(Vsup) from=30m to=40m
 meas tran vout_start find v(VOUT) at=30m
 meas tran vout_end find v(VOUT) at=40m

@@ -27,7 +27,7 @@ Resr    esrnode 0 0.1
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 5u 26m
+tran 5u 26m uic
 meas tran vout_low avg v(VOUT) from=13m to=14m
 meas tran vout_mid avg v(VOUT) from=19m to=20m
 meas tran vout_high avg v(VOUT) from=25m to=26m

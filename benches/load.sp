@@ -25,7 +25,7 @@ Resr    esrnode 0 0.1
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 1u 30m
+tran 1u 30m uic
 meas tran before avg v(VOUT) from=24m to=25m
 meas tran lowest min v(VOUT) from=25m to=30m
 meas tran after avg v(VOUT) from=29m to=30m

@@ -8,8 +8,8 @@ Vsup    supply 0 {vdd}
 Rsup    supply VIN 1
 Cin     VIN 0 1u
 
-* PD asserted after 100 us of operation
-Vpd     pdsource 0 PWL(0 0 100u 0 100.1u {vdd})
+* PD asserted from power-on, rising with the supply
+Vpd     pdsource 0 PWL(0 0 10u {vdd})
 Rpd     pdsource PD 1k
 
 * nominal code 4
@@ -24,7 +24,7 @@ Resr    esrnode 0 0.1
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 10u 10m
+tran 10u 10m uic
 meas tran supply avg i(Vsup) from=8m to=10m
 let input_na = -supply * 1e9
 echo "input_na = $&input_na"

@@ -31,7 +31,7 @@ Xmon    monitor xdut.pg monitorsupply monitorsupply sg13_hv_pmos w=2u l=10u
 Vmon    monitor 0 0
 
 .control
-tran 20u 116m
+tran 20u 116m uic
 meas tran ip_ramp avg i(Vmon) from=104m to=105m
 meas tran ip_release avg i(Vmon) from=114m to=115m
 meas tran vout_ramp avg v(VOUT) from=104m to=105m

@@ -32,12 +32,12 @@ Xdut   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 .control
 * repeat of the search point at 27 C
 option temp=27
-tran @STEP@ @REPEAT_STOP@
+tran @STEP@ @REPEAT_STOP@ uic
 @REPEAT_MEASURES@
 
 * held code at the corner temperature
 reset
-tran @STEP@ @STOP@
+tran @STEP@ @STOP@ uic
 @MEASURES@
 .endc
 .end

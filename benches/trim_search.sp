@@ -33,7 +33,7 @@ Xdut   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
 option temp=27
-tran @STEP@ @STOP@
+tran @STEP@ @STOP@ uic
 @MEASURES@
 .endc
 .end

@@ -28,7 +28,7 @@ Resr   esrnode 0 {esr}
 Xdut   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 2u @STOP@
+tran 2u @STOP@ uic
 wrdata @WAVE@ v(VOUT) i(Vsup)
 .endc
 .end

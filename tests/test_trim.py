@@ -112,10 +112,10 @@ def test_wakeup_judge_unsettled_fails():
 
 
 def test_finer_adds_a_maximum_step_to_plain_tran_lines_only():
-    text = "title\n.control\ntran 10u 0.043\n  tran 2u 28m\ntran 1u 5m 0 2u\n.endc\n"
+    text = "title\n.control\ntran 10u 0.043\n  tran 2u 28m uic\ntran 1u 5m 0 2u\n.endc\n"
     lines = spicerun.finer(text).splitlines()
     assert lines[2] == "tran 10u 0.043 0 1u"
-    assert lines[3] == "  tran 2u 28m 0 1u"
+    assert lines[3] == "  tran 2u 28m 0 1u uic"
     assert lines[4] == "tran 1u 5m 0 2u"
 
 

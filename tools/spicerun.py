@@ -49,13 +49,13 @@ TIMESTEP = re.compile(r"Timestep too small")
 class TimestepError(MeasureError):
     """A transient that ngspice abandoned for want of a smaller step."""
 
-TRAN = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+)\s*$")
+TRAN = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+)(\s+uic)?\s*$")
 RETRY_MAX_STEP = "1u"
 
 
 def finer(text):
     """The deck with a maximum step on every two-argument tran line."""
-    return TRAN.sub(rf"\1 0 {RETRY_MAX_STEP}", text)
+    return TRAN.sub(rf"\1 0 {RETRY_MAX_STEP}\2", text)
 
 
 def simulate(text, folder, name, minutes=20):

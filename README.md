@@ -2,7 +2,7 @@
 
 keireg is a nanowatt low-dropout regulator hard macro in IHP SG13G2. It holds 1.20 V for the always-on logic of a harvester-powered sensor chip from a storage capacitor at 1.5 to 3.3 V, delivers 0 to 20 uA into a 100 nF board capacitor, and draws about 200 nA itself. A PD pin shuts it down, and three static trim pins pick one of eight output taps.
 
-Every bias comes from one PTAT unit current I_P of 20 nA, set by a weak-inversion beta multiplier across an rhigh resistor. A copy of I_P in stacked lv NMOS diodes plus a PTAT resistor term forms VREF. A cascoded OTA compares VREF with a divider tap. Its output current flows into an lv NMOS diode that the gate driver mirrors, and the pass device mirrors the driver current 500 times through a VIN-referenced diode at its gate. The OTA tail grows with a sense copy of the pass current, so the internal poles rise with the load and the 100 nF output capacitor sets the dominant pole at every load without a Miller capacitor.
+Every bias comes from one PTAT unit current I_P of 20 nA, set by a weak-inversion beta multiplier across an rhigh resistor. A cascoded copy of I_P in an lv PMOS diode plus a PTAT resistor term ratioed to the PTAT resistor forms VREF at 0.50 V. A cascoded OTA compares VREF with a divider tap. Its output current flows into an lv NMOS diode that the gate driver mirrors, and the pass device mirrors the driver current 500 times through a VIN-referenced diode at its gate. The OTA tail grows with a 1:30 sense copy of the pass current, limited to 20 I_P, so the internal poles rise with the load and the 100 nF output capacitor sets the dominant pole at every load without a Miller capacitor. A PTAT bleed into the pass gate, matched by a pedestal into the driver's diode, keeps the driver's leakage from turning the pass device on at no load.
 
 ```
  VIN ──┬──────────────┬───────────────┬─────────────────────┬─────────────┐
@@ -15,6 +15,18 @@ Every bias comes from one PTAT unit current I_P of 20 nA, set by a weak-inversio
        └─────────►│ vref  ├──────►│        │◄──────    │     │
                   └───────┘       └────────┘       TRIM[2:0] PD
 ```
+
+## Ports
+
+The macro has the ports below. PD and TRIM are CMOS inputs at input level with no internal pull, so they must be driven or tied.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.5 to 3.3 V | input from the storage capacitor |
+| VOUT | output | 1.20 V | regulated output, 100 nF external, 10 to 100 mOhm ESR |
+| VSS | ground | 0 V | ground and substrate |
+| PD | input | VIN or VSS | high shuts the regulator down |
+| TRIM2, TRIM1, TRIM0 | input | VIN or VSS | static tap code, TRIM2 the MSB, VOUT = 1.20 V x (1 + 0.035 (code - 3.5)) |
 
 ## Results
 
