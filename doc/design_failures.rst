@@ -62,4 +62,7 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    Transients stopped with "timestep too small" at VIN ramps and PD edges. Every charge in this macro is a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation error never limited the step. A large step then spanned a fast event, and the PSP model, which has no voltage limiting, returned NaN from a runaway Newton iterate that every retry started from. The benches run with chgtol=1e-16 and trtol=1.
 
 5.2 Operating point in the dead state
-   The PTAT core has a stable zero-current state, and ngspice's Newton iteration does not converge near the live one, so every operating point fell back to a short transient that ended dead. The AC benches take their operating point from a 15 ms transient with the supply applied (optran), and print the PTAT current so that a dead state shows.
+   The PTAT core has a stable zero-current state, and ngspice's Newton iteration does not converge near the live one, even from node sets taken from a settled transient, so every operating point fell back to a short transient that ended dead. The AC benches take their operating point from a 15 ms transient with the supply applied (optran), and print the PTAT current so that a dead state shows. In the loop bench each AC run follows a reset, because an AC run that started from the previous operating point stopped with "timestep too small" at no load.
+
+5.3 Initial operating point of the transients
+   In a clean run the initial operating point of several transients (the trim search at slow_cold, the PD bench at 70 C) failed, and ngspice's fallback stopped with "timestep too small" before the first time point. Every transient now starts from zero with uic, with the supply charging the input capacitor through its source resistance, as at power-on. A transient that still stops is run once more with a 1 us maximum step.

@@ -30,7 +30,28 @@ The macro has the ports below. PD and TRIM are CMOS inputs at input level with n
 
 ## Results
 
-@RESULTS@
+The table gives the worst figure of each row of the specification over the corners of the limits file (tt at 1.8 V and 27 C, slow_cold ss at 1.5 V and 0 C, fast_hot ff at 3.3 V and 70 C) and, for the trim rows, over 10 mismatch samples at each corner. Every figure is from the schematic (no layout is drawn yet) and was made by one run of `bash .ci/run` (which runs `signoff run signoff/keireg.toml` whole) in a clean clone with the circuits and benches as committed here, in 12 minutes on 8 cores. Its verdict was SIGNOFF OPEN: every binding row is met except model_agreement, whose model is not built.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical, output error after trim | at most 5 % | 1.46 % | tt |
+| function, output error after trim | at most 5 % | 1.50 % | slow_cold |
+| startup, PTAT current after ramp and PD pulse | at least 5 nA | 13.8 nA | slow_cold |
+| vout_trimmed_min | at least 1.14 V | 1.160 V | slow_cold, sample 8 |
+| vout_trimmed_max | at most 1.26 V | 1.229 V | tt, sample 1 |
+| untrimmed_spread (stretch) | at most 12 % | 13.2 %, missed | slow_cold, sample 4 |
+| line_regulation | at most 10 mV/V | 2.39 mV/V | fast_hot |
+| ground_current | at most 500 nA | 203 nA | tt, 1.8 V |
+| ground_current_stretch | at most 250 nA | 203 nA | tt, 1.8 V |
+| pd_current | at most 30 nA | 0.57 nA | fast_hot, 3.3 V, 70 C |
+| wakeup_time | at most 2 ms | 1.21 ms | slow_cold, 20 uA |
+| wakeup_peak | at most 1.30 V | 1.224 V | slow_cold, no load |
+| phase_margin | at least 45 deg | 82.7 deg | fast_hot, 10 mOhm, no load |
+| undershoot | at most 50 mV | 30.8 mV | slow_cold |
+| psrr_stretch (stretch) | at least 40 dB | 31.9 dB, missed | slow_cold |
+| model_agreement | at most 5 mV | not built | |
+
+The block benches were run at tt alone, with `make blocks` (schematic). They give I_P = 19.98 nA with a VIN slope of 0.14 %/V, VREF = 0.5002 V with 19.8 ppm/K and 0.49 mV/V, and, for the amplifier at 0, 1 and 20 uA, a gain from FB to the pass gate of 209, 19 and 11 with the OTA pole at 304, 370 and 869 kHz and the pass-gate pole at 1.24, 23.4 and 220 kHz. The pass block holds K = 500 within 0.6 % and the eight tap ratios within 0.0002 %.
 
 ## Use
 
