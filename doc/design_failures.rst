@@ -47,10 +47,10 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 ------------
 
 4.1 Sense limit under the copy kicked the PTAT
-   With the 20 I_P limit below the sense copy, its source and well followed the sense current. When the pass device turned off at no load after a wake-up, that node fell by several hundred millivolts and pulled PG through the limit's 2 pF of gate. I_P, VREF and NCAS then oscillated, the output rose to 1.32 V and, with only the divider to discharge 100 nF, stayed there for hundreds of milliseconds. The limit now sits above the copy with its source on VIN, and the no-load wake-up at tt settles at 1.224 V without ringing.
+   With the 20 I_P limit below the sense copy, its source and well followed the sense current. When the pass device turned off at no load after a wake-up, that node fell by several hundred millivolts and pulled PG through the limit's 2 pF of gate. I_P, VREF and NCAS then oscillated, the output rose to 1.32 V and, with only the divider to discharge 100 nF, stayed there for hundreds of milliseconds. The limit now sits above the copy with its source on VIN, and an 8 ms development transient of the no-load wake-up at tt settles at 1.224 V without ringing.
 
 4.2 Burst oscillation at 20 uA
-   With the limit above the copy but still on PG, the output at 20 uA and tt moved in bursts of 120 uA with the pass device off in between. The limit's drain swings with the sense current, and its gate capacitance kicked PG on every cycle. A run with the limit's gate held at PG's own DC level was steady, which located the path. The limit now has its own gate line PL from bias, a quarter-unit PMOS diode fed through an NMOS mirror, so PG cannot see the limit. At tt the output is then steady at 0, 1 and 20 uA (1.2225, 1.2173 and 1.1964 V at code 4).
+   With the limit above the copy but still on PG, the output at 20 uA and tt moved in bursts of 120 uA with the pass device off in between. The limit's drain swings with the sense current, and its gate capacitance kicked PG on every cycle. A run with the limit's gate held at PG's own DC level was steady, which located the path. The limit now has its own gate line PL from bias, a quarter-unit PMOS diode fed through an NMOS mirror, so PG cannot see the limit. In 6 ms development transients at tt the output is then steady at 0, 1 and 20 uA (1.2225, 1.2173 and 1.1964 V at code 4).
 
 4.3 Divider of 250 unit instances
    The divider built from 97.4 kOhm unit instances made every transient bench several times slower. Each segment between taps is now one rhigh instance of the same strip width and a length in whole or half units.

@@ -8,7 +8,7 @@ keireg design review
 1 Findings
 ----------
 
-The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by file, rows by their name in the limits file).
+The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by name, rows by their name in the limits file). Every row named here was met in the CI run that the README reports, except model_agreement, whose model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R3
      - A 0.60 V VREF from stacked hv diodes sat well below threshold, drifting about -2.4 mV/K and spreading +-12 to 17 % with the hv threshold.
      - high
-     - VREF near 0.50 V from stacked lv NMOS diodes plus a PTAT term ratioed to R_P, slope cancelled near 27 C, CTAT part under 0.3 V.
+     - VREF near 0.50 V from a CTAT part under 0.3 V plus a PTAT term ratioed to R_P, slope cancelled near 27 C. As built, the CTAT part is one lv PMOS diode with its well on its source, because a stack of lv NMOS diodes cannot reach zero slope at 0.5 V (design failures, section 2.1).
      - vref block bench (VREF, its slope and the corner spread); trim bench (rows untrimmed_spread, vout_trimmed_min, vout_trimmed_max)
    * - R4
      - With the 1:8 pair's bulk at VSS the PTAT sets U_T ln 8 = 54 mV across R_P, not n U_T ln 8, so 3.8 MOhm gave 9.7 nA at slow_cold and the wake-up margin fell under 20 %.
@@ -58,4 +58,4 @@ The plan was read for faults by reviewers who had only the specification and the
      - At fast_hot with no load the lv NMOS driver cannot turn off. It leaks about 1.6 nA at zero gate voltage, which the pass device mirrors to about 0.8 uA against a 74 nA divider, so VOUT leaves regulation and climbs slowly towards VIN.
      - high
      - A PTAT bleed current from VIN into the pass gate, larger than the driver's worst leakage, with an equal pedestal into the lv diode so the OTA itself still supplies only I_pass/K.
-     - iq and trim benches at fast_hot with no load (rows vout_trimmed_max, ground_current); erramp block bench at fast_hot
+     - trim bench at fast_hot, whose evaluation includes no load at VIN 1.5, 1.8 and 3.3 V (row vout_trimmed_max); erramp block bench
