@@ -49,6 +49,7 @@ TIMESTEP = re.compile(r"Timestep too small")
 class TimestepError(MeasureError):
     """A transient that ngspice abandoned for want of a smaller step."""
 
+
 TRAN = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+)(\s+uic)?\s*$")
 RETRY_MAX_STEP = "1u"
 
