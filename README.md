@@ -62,7 +62,7 @@ Two commands cover the work:
 | `make sim` | runs every regulator bench at typical (tt, 1.8 V, 27 C) and prints its figures |
 | `make test` | runs what CI runs: the pytest cases of the measurement code, then `signoff run signoff/keireg.toml` over all corners and mismatch samples, then prints signoff/pending |
 
-`make gmid` writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff, and `make blocks` runs the block benches of the PTAT, the reference and the error amplifier at typical.
+`make gmid` writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff, and `make blocks` runs the block benches of the PTAT, the reference, the error amplifier and the pass block at typical.
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and signoff, the sign-off tool that judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
