@@ -55,6 +55,12 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 4.3 Divider of 250 unit instances
    The divider built from 97.4 kOhm unit instances made every transient bench several times slower. Each segment between taps is now one rhigh instance of the same strip width and a length in whole or half units.
 
+4.4 FB droop with the planned capacitors
+   With 1.5 pF from VOUT to FB and 2.1 pF from FB to VSS the tap drooped 2.7 dB with 9 deg of phase between 5 and 60 kHz, because the string's own 0.7 pF to substrate and the tap mux also load the tap. The MIM divider is 1.75 pF to VOUT and 2.0 pF to VSS, which leaves 1.1 dB and 3.8 deg in the pass block's development runs.
+
+4.5 End resistance of the single-strip divider
+   With each segment one strip of whole units, the tap ratios missed their targets by up to 0.10 % at fast_hot, because every strip carries about 0.32 kOhm of end resistance. The strip lengths are now solved with that end resistance included, and the pass block bench gives every ratio within 0.0002 % at tt.
+
 5 Simulation
 ------------
 
