@@ -7,7 +7,7 @@ CONFIG  := signoff/keireg.toml
 BENCHES := function trim startup line iq pd wakeup loop load psrr
 BLOCKS  := ptat_block vref_block erramp_block pass_block
 
-.PHONY: all gmid sim blocks test pytest signoff clean
+.PHONY: all gmid sim blocks layout test pytest signoff clean
 
 all: test
 
@@ -16,6 +16,10 @@ gmid:
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss
 	$(PYTHON) tools/gmid.py --corner ff
+
+# drawn core, GDS of ptat, vref, erramp and core
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 # whole regulator at typical
 sim:

@@ -33,7 +33,7 @@ Xdrv_cas1  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=
 Xdrv_cas2  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u  $ keeps driver_top below NCAS
 
 * --- Pedestal and bleed -------------------------------------------------------
-* Two equal copies of about I_P/3. The bleed feeds the driver's leakage at GATE,
+* Two equal quarter-width copies, I_P/4. The bleed feeds the driver's leakage at GATE,
 * and the pedestal puts the same current into the output diode, so the OTA itself
 * supplies only I_pass/500 and the drive node stays clear of the mirror's knee.
 Xped_src   ped_mid    PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter-width unit copy
@@ -43,18 +43,5 @@ Xbleed_cas GATE       PC        bleed_mid   VIN   sg13_hv_pmos w=0.5u l=2u   ad=
 
 * --- Power-down ---------------------------------------------------------------
 Xoff       drive      PDI       VSS         VSS   sg13_hv_nmos w=0.3u l=1u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-
-* --- Wire loads ---------------------------------------------------------------
-Cw_pref    pair_ref    VSS  3f
-Cw_pfb     pair_fb     VSS  3f
-Cw_mirror  mirror      VSS  3f
-Cw_drive   drive       VSS  4f
-Cw_dtop    driver_top  VSS  3f
-Cw_mmid    mirror_mid  VSS  1f
-Cw_omid    output_mid  VSS  1f
-Cw_dmid    diode_mid   VSS  1f
-Cw_drmid   driver_mid  VSS  1f
-Cw_ped     ped_mid     VSS  1f
-Cw_bleed   bleed_mid   VSS  1f
 
 .ends erramp

@@ -54,7 +54,7 @@ Xpcd7     pb7        PC        pb6        VIN   sg13_hv_pmos w=0.3u l=10u  ad=0.
 Xpcd8     PC         PC        pb7        VIN   sg13_hv_pmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * --- NMOS cascode bias --------------------------------------------------------
-Xncs1     nsrc       PG        VIN        VIN   sg13_hv_pmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ source of W/L 0.3/20, I_P/8
+Xncs1     nsrc       PG        VIN        VIN   sg13_hv_pmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ source of W/L 0.3/20, I_P/13
 Xncs2     ncasc      PG        nsrc       VIN   sg13_hv_pmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xncd1     ncasc      ncasc     nb1        VSS   sg13_hv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak diode, W/L 0.3/50
 Xncd2     nb1        ncasc     nb2        VSS   sg13_hv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -63,11 +63,13 @@ Xncd4     nb3        ncasc     nb4        VSS   sg13_hv_nmos w=0.3u l=10u  ad=0.
 Xncd5     nb4        ncasc     VSS        VSS   sg13_hv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * --- Start-up -----------------------------------------------------------------
-* arm_n starts at VSS, held there by Xcarm while VIN ramps and by Xarm_pd in
-* power-down, so Xinj_ng and Xinj_nc drive ngate and ncasc. The 8x side and R_P
-* then limit what reaches PG to a few I_P. Once the cascoded copy Xdet conducts,
-* arm_n rises to VIN and, having no load, stays there, so only leakage flows.
-Xcarm     arm_n      VSS       cap_cmim w=8u l=8u   $ 96 fF
+* arm_n starts low, held near VIN/4 by Xcarm and Xcarm_vin while VIN ramps and
+* at VSS by Xarm_pd in power-down, so Xinj_ng and Xinj_nc drive ngate and ncasc.
+* The 8x side and R_P then limit what reaches PG to a few I_P. Once the cascoded
+* copy Xdet conducts, arm_n rises to VIN and, having no load, stays there, so only
+* leakage flows.
+Xcarm     arm_n      VSS       cap_cmim w=7u l=7u   $ 74 fF, holds the kick on while VIN ramps
+Xcarm_vin arm_n      VIN       cap_cmim w=4u l=4u   $ 24 fF, lifts arm_n with a VIN step so the kick stays off
 Xarm_pd   arm_n      PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 Xarm_leak arm_n      VSS       VSS        VSS   sg13_hv_nmos w=0.3u l=1u   ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ leakage only, re-arms after a brown-out
 Xkick_en  kick_s     PDI       VIN        VIN   sg13_hv_pmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
@@ -84,36 +86,5 @@ Xpg_off   PG         PDB       VIN        VIN   sg13_hv_pmos w=1u   l=0.5u ad=0.
 Xpc_off   PC         PDB       VIN        VIN   sg13_hv_pmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 Xng_off   ngate      PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 Xnc_off   ncasc      PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-
-* --- Wire loads ---------------------------------------------------------------
-Cw_ngate  ngate      VSS  5f
-Cw_ncasc  ncasc      VSS  3f
-Cw_d1     d1         VSS  2f
-Cw_d8     d8         VSS  4f
-Cw_rtop   rtop       VSS  4f
-Cw_rp1    rp1        VSS  1f
-Cw_rp2    rp2        VSS  1f
-Cw_rp3    rp3        VSS  1f
-Cw_rp4    rp4        VSS  1f
-Cw_rp5    rp5        VSS  1f
-Cw_rp6    rp6        VSS  1f
-Cw_rp7    rp7        VSS  1f
-Cw_mir1   mir1       VSS  2f
-Cw_mir8   mir8       VSS  2f
-Cw_pb1    pb1        VSS  1f
-Cw_pb2    pb2        VSS  1f
-Cw_pb3    pb3        VSS  1f
-Cw_pb4    pb4        VSS  1f
-Cw_pb5    pb5        VSS  1f
-Cw_pb6    pb6        VSS  1f
-Cw_pb7    pb7        VSS  1f
-Cw_nsrc   nsrc       VSS  1f
-Cw_nb1    nb1        VSS  1f
-Cw_nb2    nb2        VSS  1f
-Cw_nb3    nb3        VSS  1f
-Cw_nb4    nb4        VSS  1f
-Cw_arm_n  arm_n      VSS  2f
-Cw_kick_s kick_s     VSS  1f
-Cw_det_m  det_m      VSS  1f
 
 .ends ptat

@@ -62,46 +62,4 @@ Xdiode    VSS        VSS       ctat       ctat  sg13_lv_pmos w=4.1u l=1u   ad=1.
 * --- Power-down ---------------------------------------------------------------
 Xvref_off VREF       PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
-* --- Wire loads ---------------------------------------------------------------
-Cw_VREF   VREF       VSS  5f
-Cw_cmid   cmid       VSS  2f
-Cw_crow1  crow1      VSS  1f
-Cw_crow2  crow2      VSS  1f
-Cw_ctat   ctat       VSS  2f
-Cw_rt1    rt1        VSS  1f
-Cw_rt2    rt2        VSS  1f
-Cw_rt3    rt3        VSS  1f
-Cw_rt4    rt4        VSS  1f
-Cw_rt5    rt5        VSS  1f
-Cw_rt6    rt6        VSS  1f
-Cw_rt7    rt7        VSS  1f
-Cw_rt8    rt8        VSS  1f
-Cw_rt9    rt9        VSS  1f
-Cw_rt10   rt10       VSS  1f
-Cw_rt11   rt11       VSS  1f
-Cw_rt12   rt12       VSS  1f
-Cw_rt13   rt13       VSS  1f
-Cw_rt14   rt14       VSS  1f
-Cw_rt15   rt15       VSS  1f
-Cw_rt16   rt16       VSS  1f
-Cw_rt17   rt17       VSS  1f
-Cw_rt18   rt18       VSS  1f
-Cw_rt19   rt19       VSS  1f
-Cw_rt20   rt20       VSS  1f
-Cw_rt21   rt21       VSS  1f
-Cw_rt22   rt22       VSS  1f
-Cw_rt23   rt23       VSS  1f
-Cw_rt24   rt24       VSS  1f
-Cw_rt25   rt25       VSS  1f
-Cw_rt26   rt26       VSS  1f
-Cw_rt27   rt27       VSS  1f
-Cw_rt28   rt28       VSS  1f
-Cw_rt29   rt29       VSS  1f
-Cw_rt30   rt30       VSS  1f
-Cw_rt31   rt31       VSS  1f
-Cw_rt32   rt32       VSS  1f
-Cw_rt33   rt33       VSS  1f
-Cw_rt34   rt34       VSS  1f
-Cw_rt35   rt35       VSS  1f
-
 .ends vref

@@ -41,7 +41,7 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    At fast_hot the driver carried only 61 % of the diode current during wake-up, because NCAS at 0.83 V left the driver's drain at 0.2 V. The diode stack under NCAS was lengthened and the driver cascode widened from W/L 1 to 20, which brings it to 96 %.
 
 3.2 Driver leakage at no load
-   At fast_hot with no load an lv NMOS driver at zero gate voltage still leaks, and the pass device mirrors that 500 times. A bleed of about I_P/3 from VIN into GATE takes the leakage, and an equal pedestal into the output diode keeps the amplifier's own output current at I_pass/500.
+   At fast_hot with no load an lv NMOS driver at zero gate voltage still leaks, and the pass device mirrors that 500 times. A bleed of I_P/4 from VIN into GATE takes the leakage, and an equal pedestal into the output diode keeps the amplifier's own output current at I_pass/500.
 
 4 Pass block
 ------------
