@@ -32,6 +32,14 @@ Xpl_nm     PL          pl_n      VSS         VSS   sg13_hv_nmos w=1u   l=10u  ad
 Xpl_diode  PL          PL        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter unit at I_P/4, so PL sits at PG
 Xpl_cap    PL          VIN       cap_cmim w=12.85u l=12.85u   $ 0.25 pF holds PL through the limit's drain swing
 
+* --- Bias line bypass ---------------------------------------------------------
+* Every copy of I_P sees VIN - PG. On a 10 us VIN edge PG lags by the charge of its
+* ground capacitance through the 1.75 MOhm diode, every copy spikes and VOUT is
+* pumped up at no load, so PG and PC are tied to VIN with MIM. Top plates on the
+* bias lines keep the bottom plate's parasitic on VIN.
+Xpg_byp    PG          VIN       cap_cmim w=51.4u l=51.4u   $ 4 pF, five 1.8 V steps pump VOUT under 10 mV
+Xpc_byp    PC          VIN       cap_cmim w=25.7u l=25.7u   $ 1 pF
+
 * --- Power-down ---------------------------------------------------------------
 Xncas_off  NCAS        PDI       VSS         VSS   sg13_hv_nmos w=0.3u l=1u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 Xpl_off    PL          PDB       VIN         VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
@@ -48,5 +56,11 @@ Cw_nlmid   ncas_lmid   VSS  1f
 Cw_plmid   pl_mid      VSS  1f
 Cw_pln     pl_n        VSS  2f
 Cw_pl      PL          VSS  5f
+* PG and PC run between VIN-tied metal to bias and pass, so their line load is
+* mostly to VIN. Ground capacitance on PG is what a VIN edge turns into a spike.
+Cw_pg      PG          VIN  20f
+Cw_pg_sub  PG          VSS  3f
+Cw_pc      PC          VIN  15f
+Cw_pc_sub  PC          VSS  3f
 
 .ends bias

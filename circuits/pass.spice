@@ -141,6 +141,10 @@ Xcbot8     FB         VSS       cap_cmim w=12.85u l=12.85u
 * Given on every MOS line above as single-finger values.
 
 * --- Wire loads ---------------------------------------------------------------
+* lines from other blocks
+Cw_gate     GATE       VSS  20f
+Cw_pdi      PDI        VSS  20f
+Cw_pdb      PDB        VSS  20f
 * trim lines
 Cw_trim2_c  trim2_c    VSS  5f
 Cw_trim2_t  trim2_t    VSS  5f

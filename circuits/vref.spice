@@ -59,6 +59,11 @@ Xrt36     rt35       ctat      VSS        rhigh w=0.5u l=20.7u b=4
 * could not cancel the slope at 0.5 V.
 Xdiode    VSS        VSS       ctat       ctat  sg13_lv_pmos w=4.1u l=1u   ad=1.394p as=1.394p pd=8.88u ps=8.88u   $ gm/ID 31, Vsg 0.25 V, -0.84 mV/K
 
+* --- Filter ---------------------------------------------------------------------
+* With R_T the MIM low-passes VREF at about 6 kHz, which smooths the copy's spike on a
+* fast VIN edge. VREF still settles in about 0.15 ms after PD release.
+Xfilter   VREF       VSS       cap_cmim w=44.5u l=44.5u   $ 3 pF, top plate on VREF
+
 * --- Power-down ---------------------------------------------------------------
 Xvref_off VREF       PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 
