@@ -39,6 +39,9 @@ VIA4      = (66, 0)
 METAL5    = (67, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
+NSD       = (7, 0)
+EXTBLOCK  = (111, 0)
+SUBSTRATE = (40, 25)   # Magic reads a shape here as p-well
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 VIAS   = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
@@ -68,6 +71,9 @@ TOPMETAL1_ENCLOSURE = 0.42
 TOPMETAL1_WIDTH = 1.64
 NWELL_OVER_TIE = 0.62    # NW.e1, tie among thick-oxide devices
 GRID           = 0.005
+INNER_PAD      = VIA_SIZE + 2 * VIA_END   # square via pad
+INNER_PAD_LENGTH = 0.60  # stretched pad, over the Metal2 to Metal5 minimum area of 0.144 um2
+TAB_PAD        = 0.45    # Metal1 pad of a gate tab, over the Metal1 minimum area of 0.09 um2
 
 
 def snap(value):
@@ -252,6 +258,33 @@ class Drawing:
         self.contacts(x0 + ACTIV_OVER_CONT, y0 + ACTIV_OVER_CONT, x1 - ACTIV_OVER_CONT, y1 - ACTIV_OVER_CONT)
         self.rect(METAL1, x0, y0, x1, y1)
 
+    def stack(self, x, y, bottom, top, along="y"):
+        """Via stack whose inner pads are stretched along x or y to the metals' minimum area."""
+        self.via(x, y, bottom, top)
+        for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            if metal == METAL5 and top == TOPMETAL1:
+                continue    # TopVia1's own Metal5 pad is large enough
+            if along == "y":
+                self.rect(metal, x - INNER_PAD / 2, y - INNER_PAD_LENGTH / 2, x + INNER_PAD / 2, y + INNER_PAD_LENGTH / 2)
+            else:
+                self.rect(metal, x - INNER_PAD_LENGTH / 2, y - INNER_PAD / 2, x + INNER_PAD_LENGTH / 2, y + INNER_PAD / 2)
+
+    def gate_tab(self, device, x, side="top"):
+        """One poly contact beside a single long gate, at x; returns the contact's centre.
+
+        The Metal1 pad is large enough for a via on it.
+        """
+        _, ay0, _, ay1 = device.active
+        sign = 1 if side == "top" else -1
+        edge = ay1 if side == "top" else ay0
+        centre = edge + sign * (CONT_TO_ACTIV + CONT_SIZE / 2)
+        reach = edge + sign * (CONT_TO_ACTIV + CONT_SIZE + POLY_OVER_CONT)
+        half = CONT_SIZE / 2 + POLY_OVER_CONT
+        self.rect(GATPOLY, x - half, edge, x + half, reach)
+        self.rect(CONT, x - CONT_SIZE / 2, centre - CONT_SIZE / 2, x + CONT_SIZE / 2, centre + CONT_SIZE / 2)
+        self.rect(METAL1, x - TAB_PAD / 2, centre - INNER_PAD / 2, x + TAB_PAD / 2, centre + INNER_PAD / 2)
+        return x, centre
+
 
 def write(library, cell, path):
     """GDS of one top cell with everything below it."""
@@ -277,13 +310,620 @@ def drawer(name):
 
 
 # ------------------------------------------------------------------------------
+# ptat
+# ------------------------------------------------------------------------------
+
+CARM_W      = 7.0     # Xcarm, arm_n to VSS (um)
+CARM_L      = 7.0
+CARM_VIN_W  = 4.0     # Xcarm_vin, arm_n to VIN (um)
+CARM_VIN_L  = 4.0
+
+PTAT_WIDTH  = 86.2
+RAIL        = 1.2     # VSS rail height
+VIN_Y       = 31.44   # VIN rail, lower edge
+VIN_HEIGHT  = 1.8
+WIRE        = 0.3     # Metal2 to Metal4 signal width
+STACK_PITCH = 1.1     # long single gates, one above the other
+
+RP_Y        = 2.4
+RP_PITCH    = 3.40    # as in vref's R_T row, so the legs keep one pitch across joins
+RP_BODY     = 3.22
+RP_X        = PTAT_WIDTH - 1.2 - 9 * RP_PITCH - RP_BODY   # left edge of the row, dummies included
+
+# Metal4 bus heights
+BUS = {"ngate": 20.6, "ncasc": 21.4, "PG": 22.2, "PC": 23.0, "arm_n": 23.8, "kick_s": 24.6, "PDI": 25.4}
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def centre_y(box):
+    return (box[1] + box[3]) / 2
+
+
+def abut(d, kind, x, y, sizes):
+    """Devices in one diffusion, each sharing its right strip with the next one's left."""
+    devices = []
+    for size in sizes:
+        device = d.place(kind, x, y, ng="1", **size)
+        devices.append(device)
+        x += device.active[2] - device.active[0] - 0.3
+    return devices
+
+
+def long_stack(d, kind, x, top, count, size, tab_x, first=1):
+    """Single long gates one above the other, joined in series at alternate ends.
+
+    Device 0 is at the top and meets device 1 on side first (0 left, 1 right).
+    Returns the devices, the free strips of the top and bottom devices, and the
+    gate tabs, each above its active area.
+    """
+    devices = [d.place(kind, x, top - index * STACK_PITCH, ng="1", **size) for index in range(count)]
+    sides = [first if index % 2 == 0 else 1 - first for index in range(count - 1)]
+    for index, side in enumerate(sides):
+        upper, lower = devices[index].strips[side], devices[index + 1].strips[side]
+        d.rect(METAL1, lower[0], lower[1], upper[2], upper[3])
+    tabs = [d.gate_tab(device, tab_x(index)) for index, device in enumerate(devices)]
+    return devices, devices[0].strips[1 - sides[0]], devices[-1].strips[1 - sides[-1]], tabs
+
+
+def resistor_segment(d, x, mirrored):
+    params = dict(w="0.5u", l="20.7u", b="4")
+    if mirrored:
+        device = d.place("rhigh", x + RP_BODY, RP_Y, rotation=180, mirror=True, **params)
+    else:
+        device = d.place("rhigh", x, RP_Y, **params)
+    heads = sorted(device.strips, key=lambda box: box[1])
+    return heads[0], heads[-1]
+
+
+class Buses:
+    """Metal4 buses joined to their pins by Metal3 drops."""
+
+    def __init__(self, d):
+        self.d = d
+        self.span = {}
+
+    def drop(self, net, x, y, layer=METAL1, along="y"):
+        bus = BUS[net]
+        if layer != METAL3:
+            self.d.stack(x, y, layer, METAL3, along)
+        if abs(y - bus) > 1e-6:
+            self.d.wire(METAL3, [(x, y), (x, bus)], WIRE)
+        self.d.via(x, bus, METAL3, METAL4)
+        self.reach(net, x)
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            self.d.wire(METAL4, [(low, BUS[net]), (high, BUS[net])], WIRE)
+
+
+@drawer("ptat")
+def draw_ptat(library, kit):
+    d = Drawing(library, kit, "ptat")
+    buses = Buses(d)
+    width = PTAT_WIDTH
+    vin_top = VIN_Y + VIN_HEIGHT
+
+    # VSS rail and frame
+    d.rect(METAL1, 0, 0, width, RAIL)
+    d.substrate_tap(0.3, 0.25, width - 0.3, 0.8)
+    d.rect(METAL1, 0.3, 0, 0.8, 30.84)
+    d.substrate_tap(0.3, 1.45, 0.8, 30.6)
+    d.rect(METAL1, 40.7, 0, 41.2, 20.08)
+    d.substrate_tap(40.7, 1.45, 41.2, 19.5)
+
+    # --------------------------------------------------------------------------
+    # PTAT pair, 3 x 3 with Xn1 in the centre, in a ring of dummies
+    # --------------------------------------------------------------------------
+    # Each unit is two 4 um fingers on a shared drain.
+    columns = [1.5, 6.68, 16.24, 25.80, 35.36]
+    rows = [1.64, 3.64, 8.64, 13.64, 18.64]
+    unit = dict(w="8u", l="4u", ng="2")
+    units = {}
+    for row in (1, 2, 3):
+        y = rows[row]
+        for column in (1, 2, 3):
+            units[row, column] = d.place("nmosHV", columns[column], y, **unit)
+        bars = [d.gate_strap(units[row, column], "top") for column in (1, 2, 3)]
+        d.rect(METAL1, bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+        units[row, "bar"] = bars[0]
+
+        # dummy columns, all on VSS
+        for column, frame in ((0, 0.3), (4, 41.2)):
+            dummy = d.place("nmosHV", columns[column], y, w="4u", l="4u", ng="1")
+            bar = d.gate_strap(dummy, "top")
+            outer = dummy.strips[0] if column == 0 else dummy.strips[1]
+            d.rect(METAL1, dummy.strips[0][0], dummy.active[3], dummy.strips[1][2], bar[3])
+            d.rect(METAL1, frame, outer[1], outer[2] if column == 0 else outer[0], outer[3])
+
+    for row, side in ((0, "bottom"), (4, "top")):
+        y = rows[row]
+        dummies = [d.place("nmosHV", columns[0], y, w="1u", l="4u", ng="1")]
+        dummies += [d.place("nmosHV", columns[column], y, w="2u", l="4u", ng="2") for column in (1, 2, 3)]
+        dummies.append(d.place("nmosHV", columns[4], y, w="1u", l="4u", ng="1"))
+        for dummy in dummies:
+            bar = d.gate_strap(dummy, side)
+            x0, x1 = dummy.strips[0][0], dummy.strips[-1][2]
+            if side == "bottom":
+                d.rect(METAL1, x0, RAIL, x1, dummy.active[3])
+            else:
+                d.rect(METAL1, x0, dummy.active[1], x1, bar[3])
+        if side == "top":
+            d.rect(METAL1, 0.3, bar[1], 41.2, bar[3])
+
+    # row tracks on Metal2
+    x_vss, x_d1, x_ng, x_rtop, x_d8 = 17.5, 21.5, 23.0, 37.0, 38.0
+    tracks = {1: {"rtop": 1.0, "d8": 3.0}, 2: {"rtop": 0.6, "d8": 1.4, "VSS": 2.2, "d1": 3.0},
+              3: {"rtop": 1.0, "d8": 3.0}}
+    nets = {}
+    for row in (1, 2, 3):
+        for column in (1, 2, 3):
+            source, drain, source2 = units[row, column].strips
+            if (row, column) == (2, 2):
+                nets[row, column] = {"VSS": [source, source2], "d1": [drain]}
+            else:
+                nets[row, column] = {"rtop": [source, source2], "d8": [drain]}
+    ends = {"rtop": x_rtop, "d8": x_d8, "VSS": x_vss, "d1": x_d1}
+    d8_track_y = {}
+    for row in (1, 2, 3):
+        for net, offset in tracks[row].items():
+            y = rows[row] + offset
+            strips = [strip for column in (1, 2, 3) for strip in nets[row, column].get(net, [])]
+            xs = [centre_x(strip) for strip in strips]
+            for x in xs:
+                d.via(x, y, METAL1, METAL2)
+            end = ends[net]
+            d.wire(METAL2, [(min(xs + [end]), y), (max(xs + [end]), y)], WIRE)
+            d.via(end, y, METAL2, METAL3)
+            if net == "d8":
+                d8_track_y[row] = y
+    rtop_ys = [rows[row] + tracks[row]["rtop"] for row in (1, 2, 3)]
+    d8_ys = [d8_track_y[row] for row in (1, 2, 3)]
+    d.wire(METAL3, [(x_rtop, rtop_ys[-1]), (x_rtop, 1.7)], WIRE)
+    d.wire(METAL3, [(x_d8, d8_ys[0]), (x_d8, d8_ys[-1])], WIRE)
+
+    # Xn1's source to the rail
+    d.wire(METAL3, [(x_vss, rows[2] + 2.2), (x_vss, RAIL / 2)], WIRE)
+    d.stack(x_vss, RAIL / 2, METAL1, METAL3)
+
+    # ngate: the three row straps
+    for row in (1, 2, 3):
+        d.stack(x_ng, centre_y(units[row, "bar"]), METAL1, METAL3, "x")
+    d.wire(METAL3, [(x_ng, centre_y(units[1, "bar"])), (x_ng, BUS["ngate"])], WIRE)
+    d.via(x_ng, BUS["ngate"], METAL3, METAL4)
+    buses.reach("ngate", x_ng)
+
+    # --------------------------------------------------------------------------
+    # NMOS cascodes
+    # --------------------------------------------------------------------------
+    # Xnc8a to Xnc8d are the four fingers of one device; Xnc1 takes its gate from
+    # Xnc8's strap through poly.
+    xnc8 = d.place("nmosHV", 42.0, rows[2], w="32u", l="1u", ng="4")
+    xnc1 = d.place("nmosHV", 42.0, rows[1], w="4u", l="1u", ng="1")
+    ncasc_bar = d.gate_strap(xnc8, "bottom")
+    gate = xnc1.gates[0]
+    d.rect(GATPOLY, gate[0], xnc1.active[3], gate[2], ncasc_bar[1] + 0.1)
+    buses.drop("ncasc", 45.6, centre_y(ncasc_bar), along="x")
+
+    # d8 on the centre row's track, PG on its own
+    d8_y = d8_track_y[2]
+    for strip in xnc8.strips[0::2]:
+        d.via(centre_x(strip), d8_y, METAL1, METAL2)
+    d.wire(METAL2, [(x_d8, d8_y), (centre_x(xnc8.strips[-1]), d8_y)], WIRE)
+    pg_y = rows[2] + 6.0
+    for strip in xnc8.strips[1::2]:
+        d.via(centre_x(strip), pg_y, METAL1, METAL2)
+    x_pg = centre_x(xnc8.strips[3])
+    d.wire(METAL2, [(centre_x(xnc8.strips[1]), pg_y), (x_pg, pg_y)], WIRE)
+
+    # d1 under the pair's first row, ngate from Xnc1's drain
+    d1_y = rows[1] + 2.0
+    d.wire(METAL3, [(x_d1, rows[2] + 3.0), (x_d1, d1_y)], WIRE)
+    d.via(x_d1, d1_y, METAL2, METAL3)
+    d.wire(METAL2, [(x_d1, d1_y), (centre_x(xnc1.strips[0]), d1_y)], WIRE)
+    d.via(centre_x(xnc1.strips[0]), d1_y, METAL1, METAL2)
+    buses.drop("ngate", centre_x(xnc1.strips[1]), rows[1] + 1.36)
+
+    # --------------------------------------------------------------------------
+    # R_P row
+    # --------------------------------------------------------------------------
+    # Position 1 carries rtop and position 8 ends on VSS, both at the bottom;
+    # positions 0 and 9 are dummies. Every other segment is mirrored, so that
+    # neighbours meet head to head.
+    segments = [resistor_segment(d, RP_X + position * RP_PITCH, position % 2 == 0) for position in range(10)]
+    for position in range(1, 8):
+        end = 1 if position % 2 == 1 else 0
+        left, right = segments[position][end], segments[position + 1][end]
+        d.rect(METAL1, left[0], left[1], right[2], right[3])
+    for layer in (PSD, NSD, EXTBLOCK):
+        d.rect(layer, RP_X - 0.18, RP_Y - 0.61, RP_X + 9 * RP_PITCH + 3.4, RP_Y + 22.45)
+
+    # Magic gives an rhigh over bare substrate the node of some unrelated well as
+    # its body (VIN or PC here). The marker makes the row p-well, so the bodies
+    # extract on VSS, as built and as in the schematic.
+    d.rect(SUBSTRATE, RP_X - 0.2, RP_Y - 0.61, RP_X + 9 * RP_PITCH + 3.42, RP_Y + 22.45)
+    for position in (0, 8, 9):
+        lower = segments[position][0]
+        d.rect(METAL1, lower[0], RAIL / 2, lower[2], lower[3])
+    for position in (0, 9):
+        upper = segments[position][1]
+        x, y = centre_x(upper), centre_y(upper)
+        d.via(x, y, METAL1, METAL2)
+        d.wire(METAL2, [(x, y), (x, RAIL / 2)], WIRE)
+        d.via(x, RAIL / 2, METAL1, METAL2)
+    vss_head = segments[9][1]
+
+    # rtop from the pair
+    head = segments[1][0]
+    x_head, y_head = centre_x(head), centre_y(head)
+    d.wire(METAL3, [(x_rtop, 1.7), (x_head, 1.7), (x_head, y_head)], WIRE)
+    d.stack(x_head, y_head, METAL1, METAL3)
+
+    # --------------------------------------------------------------------------
+    # PMOS mirror and its cascodes
+    # --------------------------------------------------------------------------
+    # Xp1 and Xp8 meet at the centre with their drains, each sharing its source
+    # with an end dummy; Xpc1 and Xpc8 sit under the drains.
+    mirror_y, cascode_y = 29.0, 26.1
+    long_unit = dict(w="2u", l="10u")
+    short_unit = dict(w="2u", l="2u")
+    dummy_a, xp1 = abut(d, "pmosHV", 41.98, mirror_y, [long_unit, long_unit])
+    xp8, dummy_b = abut(d, "pmosHV", xp1.active[2] + 0.6, mirror_y, [long_unit, long_unit])
+    pg_bars = [d.gate_strap(xp1, "bottom"), d.gate_strap(xp8, "bottom")]
+    d.rect(METAL1, pg_bars[0][0], pg_bars[0][1], pg_bars[1][2], pg_bars[1][3])
+    for dummy in (dummy_a, dummy_b):
+        d.gate_strap(dummy, "top")
+        d.rect(METAL1, dummy.strips[0][0], dummy.active[3], dummy.strips[1][2], VIN_Y)
+
+    xpc1 = d.place("pmosHV", xp1.active[2] - 2.68, cascode_y, ng="1", **short_unit)
+    xpc8 = d.place("pmosHV", xp8.active[0], cascode_y, ng="1", **short_unit)
+    pc_bars = [d.gate_strap(xpc1, "bottom"), d.gate_strap(xpc8, "bottom")]
+    d.rect(METAL1, pc_bars[0][0], pc_bars[0][1], pc_bars[1][2], pc_bars[1][3])
+    for x in (xpc1.active[0] - 0.6 - 2.68, xpc8.active[2] + 0.6):
+        dummy = d.place("pmosHV", x, cascode_y, ng="1", **short_unit)
+        d.gate_strap(dummy, "bottom")
+        d.rect(METAL1, dummy.strips[0][0], pc_bars[0][1], dummy.strips[1][2], dummy.active[1])
+        strip = dummy.strips[0] if x < xpc1.active[0] else dummy.strips[1]
+        vin_riser(d, centre_x(strip), cascode_y + 1.0)
+
+    # mir1 and mir8 on Metal2 across the PG strap
+    for lower, upper in ((xpc1.strips[1], xp1.strips[1]), (xpc8.strips[0], xp8.strips[0])):
+        x = centre_x(lower)
+        d.via(x, cascode_y + 1.5, METAL1, METAL2)
+        d.via(x, mirror_y + 0.5, METAL1, METAL2)
+        d.wire(METAL2, [(x, cascode_y + 1.5), (x, mirror_y + 0.5)], WIRE)
+
+    x_pg_right = centre_x(xpc8.strips[1])
+    d.stack(x_pg_right, centre_y(pg_bars[1]), METAL1, METAL3, "x")
+    buses.drop("PG", x_pg_right, cascode_y + 1.0)
+    d.wire(METAL3, [(x_pg_right, cascode_y + 1.0), (x_pg_right, centre_y(pg_bars[1]))], WIRE)
+    buses.drop("ngate", centre_x(xpc1.strips[0]), cascode_y + 1.0)
+    buses.drop("PC", 64.9, centre_y(pc_bars[1]), along="x")
+
+    # --------------------------------------------------------------------------
+    # Start-up detector Xdet and Xdet_c
+    # --------------------------------------------------------------------------
+    xdet, xdet_c = abut(d, "pmosHV", 42.3, cascode_y, [long_unit, short_unit])
+    det_bar = d.gate_strap(xdet, "bottom")
+    det_c_bar = d.gate_strap(xdet_c, "bottom")
+    vin_riser(d, centre_x(xdet.strips[0]), cascode_y + 1.0)
+    buses.drop("PG", x_pg, centre_y(det_bar), along="x")
+    d.wire(METAL3, [(x_pg, pg_y), (x_pg, BUS["PG"])], WIRE)
+    d.via(x_pg, pg_y, METAL2, METAL3)
+    buses.drop("PC", centre_x(det_c_bar), centre_y(det_c_bar), along="x")
+    buses.drop("arm_n", centre_x(xdet_c.strips[1]), cascode_y + 1.0)
+
+    # --------------------------------------------------------------------------
+    # Kick, power-down switches and PC clamp
+    # --------------------------------------------------------------------------
+    switch = dict(w="1u", l="0.5u")
+    switch_y = 26.6
+    xkick_en, xinj_ng = abut(d, "pmosHV", 70.2, switch_y, [switch, dict(w="1u", l="5u")])
+    pdi_bar = d.gate_strap(xkick_en, "bottom")
+    d.rect(METAL1, 69.75, pdi_bar[1], pdi_bar[2], pdi_bar[3])
+    arm_bar = d.gate_strap(xinj_ng, "bottom")
+    vin_riser(d, centre_x(xkick_en.strips[0]), switch_y + 0.5)
+    buses.drop("PDI", 69.9, centre_y(pdi_bar), along="x")
+    buses.drop("kick_s", centre_x(xkick_en.strips[1]), switch_y + 0.5)
+    buses.drop("arm_n", 73.9, centre_y(arm_bar), along="x")
+    buses.drop("ngate", centre_x(xinj_ng.strips[1]), switch_y + 0.5)
+
+    xpg_off, xpc_off = abut(d, "pmosHV", 77.36, switch_y, [switch, switch])
+    pdb_bars = [d.gate_strap(xpg_off, "bottom"), d.gate_strap(xpc_off, "bottom")]
+    pdb_x = 79.9
+    d.rect(METAL1, pdb_bars[0][0], pdb_bars[0][1], pdb_x + INNER_PAD / 2, pdb_bars[0][3])
+    vin_riser(d, centre_x(xpg_off.strips[1]), switch_y + 0.5)
+    buses.drop("PG", centre_x(xpg_off.strips[0]), switch_y + 0.5)
+    buses.drop("PC", centre_x(xpc_off.strips[1]), switch_y + 0.5)
+    pdb_y = centre_y(pdb_bars[0])
+    d.stack(pdb_x, pdb_y, METAL1, METAL4)
+
+    xpc_clamp = d.place("pmosHV", 82.0, switch_y, ng="1", w="0.3u", l="2u")
+    clamp_bar = d.gate_strap(xpc_clamp, "top")
+    strip_pad(d, xpc_clamp.strips[0], "x")
+    buses.drop("PC", centre_x(xpc_clamp.strips[0]), centre_y(xpc_clamp.active))
+    buses.drop("PG", centre_x(clamp_bar), centre_y(clamp_bar), along="x")
+    drain = xpc_clamp.strips[1]
+    d.rect(METAL1, drain[0], vss_head[1], drain[2], drain[3])
+
+    # --------------------------------------------------------------------------
+    # Cascode bias chains, PMOS
+    # --------------------------------------------------------------------------
+    weak = dict(w="0.3u", l="10u")
+    chain_top = 29.6
+
+    # Xpcd1 (top, from VIN) to Xpcd8 (bottom, to PC), gates on a Metal2 spine
+    x = 13.4
+    spine = x + 5.34
+    _, vin_end, pc_end, tabs = long_stack(d, "pmosHV", x, chain_top, 8, weak, lambda index: spine)
+    d.rect(METAL1, vin_end[0], vin_end[1], vin_end[2], VIN_Y)
+    for tab in tabs:
+        d.via(*tab, METAL1, METAL2)
+    strip_pad(d, pc_end)
+    d.via(centre_x(pc_end), centre_y(pc_end), METAL1, METAL2)
+    d.wire(METAL2, [(centre_x(pc_end), centre_y(pc_end)), (spine, centre_y(pc_end)), (spine, tabs[0][1])], WIRE)
+    d.stack(spine, BUS["PC"], METAL2, METAL4)
+    buses.reach("PC", spine)
+
+    # Xncs1, Xncs2 (gates PG) and Xinj_nc (gate arm_n) into ncasc
+    x = 25.0
+    spine = x + 5.34
+    chain, vin_end, kick_end, tabs = long_stack(d, "pmosHV", x, chain_top, 3, weak,
+                                                lambda index: spine if index < 2 else spine + 2.0)
+    d.rect(METAL1, vin_end[0], vin_end[1], vin_end[2], VIN_Y)
+    for tab in tabs[:2]:
+        d.via(*tab, METAL1, METAL2)
+    d.wire(METAL2, [tabs[0], tabs[1]], WIRE)
+    buses.drop("PG", spine, tabs[1][1], METAL2)
+    buses.drop("arm_n", *tabs[2])
+    ncasc_link = chain[1].strips[0]
+    buses.drop("ncasc", centre_x(ncasc_link), chain[2].active[3] + 0.4)
+    strip_pad(d, kick_end)
+    buses.drop("kick_s", centre_x(kick_end), centre_y(kick_end))
+
+    # --------------------------------------------------------------------------
+    # Cascode bias chain, NMOS, and the small NMOS
+    # --------------------------------------------------------------------------
+    x = 1.4
+    spine = x + 5.34
+    _, ncasc_end, vss_end, tabs = long_stack(d, "nmosHV", x, 25.2, 5, weak, lambda index: spine, first=0)
+    for tab in tabs:
+        d.via(*tab, METAL1, METAL2)
+    strip_pad(d, ncasc_end)
+    d.via(centre_x(ncasc_end), centre_y(ncasc_end), METAL1, METAL2)
+    d.wire(METAL2, [(centre_x(ncasc_end), centre_y(ncasc_end)), (spine, centre_y(ncasc_end))], WIRE)
+    d.wire(METAL2, [tabs[0], tabs[-1]], WIRE)
+    d.stack(spine, BUS["ncasc"], METAL2, METAL4)
+    buses.reach("ncasc", spine)
+    d.rect(METAL1, 0.3, vss_end[1], vss_end[2], vss_end[3])
+
+    # Xpcs, gate ngate, into PC
+    xpcs = d.place("nmosHV", 1.4, 27.0, ng="1", w="1u", l="4u")
+    pcs_bar = d.gate_strap(xpcs, "bottom")
+    d.rect(METAL1, 0.3, xpcs.active[1], xpcs.strips[0][2], xpcs.active[3])
+    buses.drop("PC", centre_x(xpcs.strips[1]), centre_y(xpcs.active))
+
+    # power-down switches on PDI, and Xarm_leak; their sources meet a VSS bar
+    off_y = 29.0
+    vss_bar = (0.3, 30.44, 8.0, 30.84)
+    d.rect(METAL1, *vss_bar)
+    xng_off = d.place("nmosHV", 1.4, off_y, ng="1", **switch)
+    xnc_off, xarm_pd = abut(d, "nmosHV", 3.4, off_y, [switch, switch])
+    bars = [d.gate_strap(device, "bottom") for device in (xng_off, xnc_off, xarm_pd)]
+    d.rect(METAL1, bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+    for strip in (xng_off.strips[0], xnc_off.strips[1]):
+        d.rect(METAL1, strip[0], strip[1], strip[2], vss_bar[1])
+    d.rect(METAL1, 0.3, xng_off.active[1], xng_off.strips[0][2], xng_off.active[3])
+    xarm_leak = d.place("nmosHV", 6.4, off_y + 0.7, ng="1", w="0.3u", l="1u")
+    leak_bar = d.gate_strap(xarm_leak, "top")
+    d.rect(METAL1, leak_bar[0], leak_bar[1], xarm_leak.strips[1][2], vss_bar[1])
+    d.rect(METAL1, xarm_leak.strips[1][0], xarm_leak.active[1], xarm_leak.strips[1][2], vss_bar[1])
+    d.rect(METAL1, xarm_pd.strips[1][0], xarm_leak.active[1], xarm_leak.strips[0][2], xarm_leak.active[3])
+
+    x_ngate = centre_x(xng_off.strips[1])
+    buses.drop("ngate", x_ngate, off_y + 0.5)
+    d.stack(x_ngate, centre_y(pcs_bar), METAL1, METAL3, "x")
+    buses.drop("PDI", 3.0, centre_y(bars[0]), along="x")
+    buses.drop("ncasc", centre_x(xnc_off.strips[0]), off_y + 0.5)
+    buses.drop("arm_n", centre_x(xarm_pd.strips[1]), off_y + 0.85)
+
+    # --------------------------------------------------------------------------
+    # Start-up capacitors
+    # --------------------------------------------------------------------------
+    # Both top plates are arm_n on TopMetal1; Xcarm's bottom plate goes to the
+    # frame, Xcarm_vin's up to the VIN rail.
+    carm = d.place("cmim", 2.5, 4.0, w=um(CARM_W), l=um(CARM_L))
+    carm_vin = d.place("cmim", 2.5, 13.0, w=um(CARM_VIN_W), l=um(CARM_VIN_L))
+    plate = bbox_of(boxes(carm.reference, METAL5))
+    d.rect(METAL5, 0.3, plate[1], plate[0] + 0.1, plate[1] + 0.6)
+    d.stack(0.55, plate[1] + 0.3, METAL1, METAL5)
+    plate_vin = bbox_of(boxes(carm_vin.reference, METAL5))
+    d.rect(METAL5, plate_vin[0], plate_vin[3] - 0.1, plate_vin[0] + 1.1, VIN_Y + 1.2)
+    d.stack(plate_vin[0] + 0.55, VIN_Y + 0.9, METAL1, METAL5)
+    top = bbox_of(boxes(carm.reference, TOPMETAL1))
+    top_vin = bbox_of(boxes(carm_vin.reference, TOPMETAL1))
+    d.rect(TOPMETAL1, top[0], top[3] - 0.5, top[0] + 1.75, top_vin[1] + 0.5)
+    d.rect(TOPMETAL1, top_vin[2] - 1.0, top_vin[1] + 0.6, 9.5, top_vin[3])
+    d.rect(TOPMETAL1, 7.8, top_vin[1] + 0.6, 9.5, BUS["arm_n"] + 0.82)
+    d.via(8.65, BUS["arm_n"], METAL5, TOPMETAL1)
+    d.via(8.65, BUS["arm_n"], METAL4, METAL5)
+    buses.reach("arm_n", 8.65)
+
+    # --------------------------------------------------------------------------
+    # Wells, thick oxide and the VIN rail
+    # --------------------------------------------------------------------------
+    d.rect(METAL1, 0, VIN_Y, width, vin_top)
+    d.well_tap(13.4, VIN_Y + 0.45, width - 1.2, vin_top - 0.45)
+    well_top = vin_top - 0.45 + NWELL_OVER_TIE + 0.03
+    for x0, y0 in ((12.75, 20.5), (41.0, 25.2)):
+        d.rect(NWELL, x0, y0, width - 0.5, well_top)
+        d.rect(THICKOX, x0, y0, width - 0.5, well_top)
+    d.rect(PSD, 41.6, 25.7, 85.3, 31.4)
+    d.rect(THICKOX, 1.1, 1.1, 48.3, 20.5)
+    d.rect(THICKOX, 1.1, 20.5, 12.75, 31.0)
+
+    # --------------------------------------------------------------------------
+    # Buses and ports
+    # --------------------------------------------------------------------------
+    edge = width - WIRE / 2
+    for net in ("PG", "PC", "PDI"):
+        buses.reach(net, edge)
+    buses.draw()
+    d.wire(METAL4, [(pdb_x, pdb_y), (edge, pdb_y)], WIRE)
+    for net in ("PG", "PC", "PDI"):
+        d.label(METAL4, net, width - 0.2, BUS[net])
+    d.label(METAL4, "PDB", width - 0.2, pdb_y)
+    d.label(METAL1, "VIN", 0.6, VIN_Y + VIN_HEIGHT / 2)
+    d.label(METAL1, "VSS", 0.6, RAIL / 2)
+    return d.cell
+
+
+def strip_pad(d, strip, along="y"):
+    """Metal1 around a via on a 0.3 um strip, stretched to the minimum area."""
+    x, y = centre_x(strip), centre_y(strip)
+    if along == "y":
+        d.rect(METAL1, x - INNER_PAD / 2, y - TAB_PAD / 2, x + INNER_PAD / 2, y + TAB_PAD / 2)
+    else:
+        d.rect(METAL1, x + INNER_PAD / 2 - TAB_PAD, y - INNER_PAD / 2, x + INNER_PAD / 2, y + INNER_PAD / 2)
+
+
+def vin_riser(d, x, y):
+    """Metal2 from a strip at (x, y) up to the VIN rail."""
+    d.via(x, y, METAL1, METAL2)
+    d.wire(METAL2, [(x, y), (x, VIN_Y + 0.9)], WIRE)
+    d.via(x, VIN_Y + 0.9, METAL1, METAL2)
+
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+CORE_CELLS = ("ptat", "vref", "erramp")
+CORE_GAP   = 2.0     # between neighbouring cells
+SHIELD_TIE = 30.0    # pitch of the shield's ties to VIN
+
+
+def port(cell, name):
+    """Metal layer and position of a port label in a cell's top."""
+    for label in cell.labels:
+        if label.text == name and label.texttype == LABEL_DATATYPE:
+            return (label.layer, 0), label.origin
+    raise RuntimeError(f"{cell.name} has no port {name}")
+
+
+def rail(cell, name):
+    """The Metal1 rail under a supply port's label."""
+    _, (x, y) = port(cell, name)
+    for polygon in cell.get_polygons(depth=0, layer=METAL1[0], datatype=METAL1[1]):
+        box = bbox_of([polygon])
+        if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+            return box
+    raise RuntimeError(f"{cell.name} has no rail under {name}")
+
+
+def draw_core(library, kit, cells):
+    """ptat, vref and erramp side by side, with PG and PC joined under a VIN shield.
+
+    PG and PC cross vref on Metal4 level with erramp's pins, and reach ptat's and
+    vref's pins through a Metal3 riser each in the gap next to ptat.
+    """
+    core = Drawing(library, kit, "core")
+    x = 0.0
+    origins = {}
+    for name in CORE_CELLS:
+        origins[name] = x
+        core.cell.add(gdstk.Reference(cells[name], (x, 0)))
+        x += cells[name].bounding_box()[1][0] + CORE_GAP
+    ptat, vref, erramp = (cells[name] for name in CORE_CELLS)
+    gap = origins["ptat"] + ptat.bounding_box()[1][0]
+    end = origins["erramp"]
+
+    # PG and PC, each wire ending on a cell's boundary
+    runs = []
+    for index, net in enumerate(("PG", "PC")):
+        riser = gap + 0.6 + 0.8 * index
+        ends = []
+        for name in CORE_CELLS:
+            layer, (_, y) = port(cells[name], net)
+            if name == "ptat":
+                target = gap + WIRE / 2
+            else:
+                target = origins[name] - WIRE / 2
+            core.wire(layer, [(riser, y), (target, y)], WIRE)
+            if layer != METAL3:
+                core.stack(riser, y, *sorted((layer, METAL3), key=METALS.index))
+            ends.append(y)
+        runs.append(ends[-1])
+        core.wire(METAL3, [(riser, min(ends)), (riser, max(ends))], WIRE)
+
+    # VIN shield over the crossing and the risers, tied to vref's VIN rail
+    low, high = min(runs) - 0.6, max(runs) + 0.6
+    core.rect(METAL5, gap, low, end, high)
+    risers = [min(port(cells[name], net)[1][1] for name in CORE_CELLS for net in ("PG", "PC")) - 0.6, high]
+    core.rect(METAL5, gap, risers[0], gap + CORE_GAP, risers[1])
+    vin_rail = rail(vref, "VIN")
+    tie_y = (min(runs) + max(runs)) / 2
+    assert vin_rail[1] + 0.2 < tie_y < vin_rail[3] - 0.2, "the shield's ties miss vref's VIN rail"
+    tie = origins["vref"] + SHIELD_TIE / 2
+    while tie < origins["vref"] + vin_rail[2] - 1.0:
+        core.stack(tie, tie_y, METAL1, METAL5, "x")
+        tie += SHIELD_TIE
+
+    # Rails joined across the gaps where they line up
+    for supply in ("VIN", "VSS"):
+        for left, right in zip(CORE_CELLS, CORE_CELLS[1:]):
+            a, b = rail(cells[left], supply), rail(cells[right], supply)
+            y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+            if y1 - y0 > 0.5:
+                core.rect(METAL1, origins[left] + a[2], y0, origins[right] + b[0], y1)
+    return core.cell
+
+
+def draw_png(cell, path):
+    """Picture of a cell from its polygons, for the datasheet."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    layers = [(NWELL, "#f2e6a0"), (ACTIV, "#3c9a3c"), (GATPOLY, "#c83232"), ((128, 0), "#c8327d"),
+              (METAL1, "#3250c8"), (METAL2, "#8c50c8"), (METAL3, "#e68c1e"), (METAL4, "#1eaaaa"),
+              (METAL5, "#7d7d7d"), (TOPMETAL1, "#a0703c")]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(12, 12 * (y1 - y0) / (x1 - x0) + 0.6))
+    for layer, colour in layers:
+        polygons = [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+        axes.add_collection(PolyCollection(polygons, facecolor=colour, edgecolor="none", alpha=0.45))
+    axes.set_xlim(x0 - 1, x1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=150)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the keireg core cells.")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
-    parser.add_argument("cells", nargs="*", default=["ptat", "vref", "erramp"])
+    parser.add_argument("--png", help="picture of the core, when it is drawn")
+    parser.add_argument("cells", nargs="*", default=list(DRAWERS))
     args = parser.parse_args()
     unknown = [name for name in args.cells if name not in DRAWERS]
     if unknown:
@@ -291,9 +931,19 @@ def main():
     library = gdstk.Library()
     kit = Kit(library)
     out = Path(args.out)
+    cells = {}
     for name in args.cells:
-        write(library, DRAWERS[name](library, kit), out / f"{name}.gds")
+        cells[name] = DRAWERS[name](library, kit)
+        write(library, cells[name], out / f"{name}.gds")
         print(f"wrote {out / name}.gds")
+
+    if all(name in cells for name in CORE_CELLS):
+        core = draw_core(library, kit, cells)
+        write(library, core, out / "core.gds")
+        print(f"wrote {out / 'core'}.gds")
+        if args.png:
+            draw_png(core, args.png)
+            print(f"wrote {args.png}")
 
 
 if __name__ == "__main__":
