@@ -277,6 +277,477 @@ def drawer(name):
 
 
 # ------------------------------------------------------------------------------
+# Rows and strips for vref and erramp
+# ------------------------------------------------------------------------------
+
+class RowDrawing(Drawing):
+    """Drawing with abutted device rows, strip vias, dummies and rhigh segments."""
+
+    NSD      = (7, 0)
+    EXTBLOCK = (111, 0)
+    POLYRES  = (128, 0)
+
+    TRACK    = 0.3     # Metal2 to Metal4 signal width
+    RAIL     = 1.2     # VSS rail height
+    SHARED   = 0.3     # contact column that abutted devices share
+    RT_PITCH = 3.62    # rhigh segment pitch, implants abutted
+    RT_BODY  = 3.22    # rhigh body width with b=4
+
+    @staticmethod
+    def unique(shapes):
+        return sorted(set(shapes), key=lambda box: (box[0], box[1]))
+
+    @staticmethod
+    def centre(box):
+        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+    def connect(self, layer, points):
+        self.wire(layer, points, self.TRACK)
+
+    def abutted(self, kind, x, y, sizes):
+        """Devices in one diffusion, each sharing a strip with the next; returns them and the strips."""
+        devices = []
+        for params in sizes:
+            device = self.place(kind, x, y, **params)
+            devices.append(device)
+            x += device.active[2] - device.active[0] - self.SHARED
+        strips = [self.unique(devices[0].strips)[0]] + [self.unique(device.strips)[-1] for device in devices]
+        return devices, strips
+
+    def stack(self, x, y, bottom, top):
+        """Via stack whose inner pads are long enough for the metals' minimum area."""
+        self.via(x, y, bottom, top)
+        for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            self.rect(metal, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
+
+    def strip_via(self, strip, y=None, top=METAL2):
+        """Via stack on a source or drain strip, with a Metal1 pad wide enough for M1.d."""
+        x, middle = self.centre(strip)
+        y = middle if y is None else y
+        self.stack(x, y, METAL1, top)
+        self.rect(METAL1, x - 0.2, y - 0.145, x + 0.2, y + 0.145)
+        return x, y
+
+    def widen(self, strip):
+        """Metal1 over the gates' edges, for a shared strip without a via."""
+        x, _ = self.centre(strip)
+        self.rect(METAL1, x - 0.2, strip[1], x + 0.2, strip[3])
+
+    def tie_dummy(self, device):
+        """Gate strap of a dummy above its active area, joined on Metal1 to both strips."""
+        bar = self.gate_strap(device, "top")
+        left, right = self.unique(device.strips)
+        self.rect(METAL1, left[0], device.active[3] - 0.1, bar[0] + 0.3, bar[3])
+        self.rect(METAL1, bar[2] - 0.3, device.active[3] - 0.1, right[2], bar[3])
+        return bar
+
+    def thick_well(self, x0, y0, x1, y1):
+        self.rect(NWELL, x0, y0, x1, y1)
+        self.rect(THICKOX, x0, y0, x1, y1)
+
+    def rhigh_segment(self, x, y, mirrored, dummy=False):
+        """rhigh segment with its body's left edge at x; returns its lower and upper heads."""
+        cell = self.kit.cell("rhigh", w="0.5u", l="20.7u", b="4")
+        if dummy:
+            cell = self.dummy_rhigh(cell)
+        origin, rotation = ((x + self.RT_BODY, y), 3.141592653589793) if mirrored else ((x, y), 0)
+        reference = gdstk.Reference(cell, origin, rotation=rotation, x_reflection=mirrored)
+        self.cell.add(reference)
+        heads = sorted(self.unique(Device(reference).strips), key=lambda box: box[1])
+        return heads[0], heads[-1]
+
+    def dummy_rhigh(self, cell):
+        """The segment with its body on GatPoly instead of PolyRes.
+
+        The masks are the same, but Magic reads the body as poly wire. A shorted rhigh
+        comes out of Magic with an undefined width, which the sign-off refuses.
+        """
+        name = cell.name + "_dummy"
+        if name not in self.kit.cells:
+            copy = cell.copy(name, deep_copy=True)
+            for polygon in copy.polygons:
+                if (polygon.layer, polygon.datatype) == self.POLYRES:
+                    polygon.layer, polygon.datatype = GATPOLY
+            self.kit.cells[name] = copy
+        return self.kit.cells[name]
+
+
+# ------------------------------------------------------------------------------
+# vref
+# ------------------------------------------------------------------------------
+
+@drawer("vref")
+def draw_vref(library, kit):
+    d = RowDrawing(library, kit, "vref")
+    track = d.TRACK
+
+    # R_T row
+    # Segment 1 (VREF) is at the right end and segment 36 (ctat) at the left. Every
+    # other segment is mirrored, so that neighbours meet head to head.
+    rt_x, rt_y = 1.2, 2.4
+    count = 38
+    segments = [d.rhigh_segment(rt_x + position * d.RT_PITCH, rt_y, position % 2 == 1, position in (0, count - 1))
+                for position in range(count)]
+    width = rt_x + (count - 1) * d.RT_PITCH + d.RT_BODY + 1.2
+    for position in range(1, count - 2):
+        end = 0 if position % 2 == 1 else 1
+        left, right = segments[position][end], segments[position + 1][end]
+        d.rect(METAL1, left[0], left[1], right[2], right[3])
+
+    # The segments' implants leave notches between heads, so one block covers the row.
+    for layer in (PSD, d.NSD, d.EXTBLOCK):
+        d.rect(layer, rt_x - 0.18, rt_y - 0.61, rt_x + (count - 1) * d.RT_PITCH + 3.4, rt_y + 22.45)
+
+    # VSS rail and dummy segments
+    rail_y = d.RAIL / 2
+    d.substrate_tap(0.3, 0.25, width - 0.3, 0.95)
+    d.rect(METAL1, 0, 0, width, d.RAIL)
+    for position in (0, count - 1):
+        lower, upper = segments[position]
+        d.rect(METAL1, lower[0], rail_y, lower[2], lower[3])
+        x, y = d.strip_via(upper)
+        d.connect(METAL2, [(x, y), (x, rail_y)])
+        d.via(x, rail_y, METAL1, METAL2)
+    vss_x, vss_head_y = d.centre(segments[-1][1])
+
+    # Channel between R_T and the copy row
+    ctat_y, pdi_y, pc_y = 25.6, 26.3, 27.0
+
+    # Copy row
+    # Xcopy1 and Xcopy2 run from VIN to cmid, Xcopy4 and Xcopy3 back to VIN, in one
+    # diffusion between two dummies, so only cmid's strip leaves the row.
+    row_y = 29.0
+    devices, strips = d.abutted("pmosHV", 1.5, row_y, [dict(w="2u", l="10u", ng="1")] * 6)
+    for device in devices[1:5]:
+        pg_bar = d.gate_strap(device, "bottom")
+    d.rect(METAL1, 0, pg_bar[1], pg_bar[2], pg_bar[3])
+    pg_y = d.centre(pg_bar)[1]
+    d.via(0.4, pg_y, METAL1, METAL2)
+    d.connect(METAL2, [(0, pg_y), (0.4, pg_y)])
+
+    row_top = devices[0].active[3]
+    vin_y0 = row_top + 0.44
+    for device, pair in ((devices[0], strips[0:2]), (devices[5], strips[5:7])):
+        d.gate_strap(device, "top")
+        d.rect(METAL1, pair[0][0], row_top, pair[1][2], vin_y0)
+
+    cascode = d.place("pmosHV", 65.0, row_y, w="2u", l="2u", ng="1")
+    pc_bar = d.gate_strap(cascode, "bottom")
+    source, drain = d.unique(cascode.strips)
+    x0, y = d.strip_via(strips[3])
+    x1, _ = d.strip_via(source)
+    d.connect(METAL2, [(x0, y), (x1, y)])
+    x, y = d.centre(pc_bar)
+    d.via(x, y, METAL1, METAL2)
+    d.connect(METAL2, [(x, y), (x, pc_y), (0, pc_y)])
+    cascode_drain = drain
+
+    # VIN rail, n-well tie and well
+    vin_y1 = vin_y0 + 1.8
+    well_x1 = cascode.active[2] + 1.0
+    d.rect(METAL1, 0, vin_y0, width, vin_y1)
+    d.well_tap(1.3, vin_y0 + 0.45, well_x1 - 0.62, vin_y1 - 0.45)
+    d.thick_well(0.6, row_y - 1.0, well_x1, vin_y1 - 0.45 + NWELL_OVER_TIE + 0.03)
+
+    # Power-down switch and its substrate tie
+    switch = d.place("nmosHV", 74.0, 28.5, w="1u", l="0.5u", ng="1")
+    source, switch_drain = d.unique(switch.strips)
+    d.substrate_tap(72.4, switch.active[1], 72.9, switch.active[3])
+    d.rect(METAL1, 72.4, switch.active[1], source[2], switch.active[3])
+    x, y = d.centre(d.gate_strap(switch, "bottom"))
+    d.via(x, y, METAL1, METAL2)
+    d.connect(METAL2, [(x, y), (x, pdi_y), (0, pdi_y)])
+    vss_y = 30.9
+    x, y = d.strip_via(source, source[3] - 0.2)
+    d.connect(METAL2, [(x, y), (x, vss_y), (vss_x, vss_y), (vss_x, vss_head_y)])
+
+    # CTAT diode in its own well on ctat
+    diode = d.place("pmos", 120.0, 26.5, w="4.1u", l="1u", ng="1")
+    source, drain = d.unique(diode.strips)
+    bar = d.gate_strap(diode, "bottom")
+    d.rect(METAL1, bar[2] - 0.14, bar[1], drain[2], diode.active[1] + 0.3)
+    tie = (diode.active[0] - 0.9, diode.active[1], diode.active[0] - 0.4, diode.active[3])
+    d.well_tap(*tie)
+    d.rect(METAL1, tie[0], tie[1], source[2], tie[3])
+    d.rect(NWELL, tie[0] - 0.3, diode.active[1] - 0.4, diode.active[2] + 0.4, diode.active[3] + 0.4)
+    x, y = d.strip_via(drain, drain[3] - 0.2)
+    d.connect(METAL2, [(x, y), (x, vss_y)])
+    x, y = d.strip_via(tie, tie[1] + 0.5)
+    head_x, head_y = d.strip_via(segments[1][1])
+    d.connect(METAL2, [(x, y), (x, ctat_y), (head_x, ctat_y), (head_x, head_y)])
+
+    # VREF
+    vref_y = 30.2
+    x0, y0 = d.strip_via(cascode_drain, top=METAL3)
+    x1, y1 = d.strip_via(switch_drain, top=METAL3)
+    x2, y2 = d.strip_via(segments[-2][1], top=METAL3)
+    d.connect(METAL3, [(x0, y0), (x0, vref_y), (width, vref_y)])
+    d.connect(METAL3, [(x1, y1), (x1, vref_y)])
+    d.connect(METAL3, [(x2, y2), (x2, vref_y)])
+
+    # Ports
+    d.rect(METAL2, 0, ctat_y - track / 2, 1.0, ctat_y + track / 2)
+    d.label(METAL1, "VIN",  0.5, (vin_y0 + vin_y1) / 2)
+    d.label(METAL1, "VSS",  0.5, rail_y)
+    d.label(METAL2, "PG",   0.1, pg_y)
+    d.label(METAL2, "PC",   0.1, pc_y)
+    d.label(METAL2, "PDI",  0.1, pdi_y)
+    d.label(METAL2, "PDB",  0.1, ctat_y)
+    d.label(METAL3, "VREF", width - 0.1, vref_y)
+    return d.cell
+
+
+# ------------------------------------------------------------------------------
+# erramp
+# ------------------------------------------------------------------------------
+
+def load_stack(d, x, y, w, pitch, flip=False):
+    """Two series pairs of lv NMOS, in1 out1 out2 in2 from the top between dummies.
+
+    All four gates share one line and in1 is the diode. The drains of in1 and out1
+    and a VSS bus are on the outer side (left, or right when flipped), the two
+    middle nodes on the inner side. Returns in1's and out1's drain strips and the
+    bus's x.
+    """
+    devices = [d.place("nmos", x, y + k * pitch, w=w, l="10u", ng="1") for k in range(6)]
+    outer = [d.unique(device.strips)[1 if flip else 0] for device in devices]
+    inner = [d.unique(device.strips)[0 if flip else 1] for device in devices]
+    sign = 1 if flip else -1
+
+    # gates
+    for k in (0, 5):
+        d.tie_dummy(devices[k])
+    bars = {k: d.gate_strap(devices[k], "top") for k in range(1, 5)}
+    top = devices[4].active[3] - 0.1
+    if flip:
+        d.rect(METAL1, bars[4][2] - 0.3, top, outer[4][2], bars[4][3])
+    else:
+        d.rect(METAL1, outer[4][0], top, bars[4][0] + 0.3, bars[4][3])
+    line_x = d.centre(bars[1])[0]
+    for k in range(1, 5):
+        d.via(line_x, d.centre(bars[k])[1], METAL1, METAL2)
+    d.connect(METAL2, [(line_x, d.centre(bars[1])[1]), (line_x, d.centre(bars[4])[1])])
+
+    # middle nodes
+    x2, y2 = d.strip_via(inner[2])
+    x3, y3 = d.strip_via(inner[3])
+    d.connect(METAL2, [(x2, y2), (x3, y3)])
+    x1, y1 = d.strip_via(inner[1])
+    x4, y4 = d.strip_via(inner[4])
+    jog = x1 - sign * 1.0
+    d.connect(METAL2, [(x1, y1), (jog, y1), (jog, y4), (x4, y4)])
+
+    # VSS bus
+    bus_x = d.centre(outer[0])[0] + sign * 1.6
+    for k in (0, 1, 2, 5):
+        xs, ys = d.strip_via(outer[k])
+        d.connect(METAL2, [(xs, ys), (bus_x, ys)])
+    d.connect(METAL2, [(bus_x, d.RAIL / 2), (bus_x, d.centre(outer[5])[1])])
+    d.via(bus_x, d.RAIL / 2, METAL1, METAL2)
+    return outer[4], outer[3]
+
+
+@drawer("erramp")
+def draw_erramp(library, kit):
+    d = RowDrawing(library, kit, "erramp")
+    track = d.TRACK
+    width = 30.2
+
+    # Channel tracks between the NMOS and PMOS halves
+    drive_y, mirror_y, pdi_y = 14.0, 14.7, 15.4
+
+    # VSS rail
+    rail_y = d.RAIL / 2
+    d.substrate_tap(0.3, 0.25, width - 0.3, 0.95)
+    d.rect(METAL1, 0, 0, width, d.RAIL)
+
+    # Mirror load
+    mirror_drain, output_drain = load_stack(d, 2.5, 2.2, "1u", 1.9)
+    x, y = d.strip_via(mirror_drain, top=METAL3)
+    d.connect(METAL3, [(x, y), (x, mirror_y)])
+    d.via(x, mirror_y, METAL2, METAL3)
+    mirror_x = x
+    x, y = d.strip_via(output_drain)
+    drive_x = x - 0.75
+    d.connect(METAL2, [(x, y), (drive_x, y)])
+    d.stack(drive_x, y, METAL2, METAL3)
+    d.connect(METAL3, [(drive_x, y), (drive_x, drive_y)])
+    d.via(drive_x, drive_y, METAL2, METAL3)
+
+    # Output diode and driver
+    diode_drain, driver_drain = load_stack(d, 15.8, 2.2, "0.3u", 1.2, flip=True)
+    x, y = d.strip_via(diode_drain, top=METAL3)
+    d.connect(METAL3, [(x, y), (x, drive_y)])
+    d.via(x, drive_y, METAL2, METAL3)
+    driver_top = d.strip_via(driver_drain)
+
+    # Driver cascodes and power-down switch
+    # Both stand on a substrate tie of their own, which a Metal3 drop joins to VSS.
+    driver_x, driver_y = 17.5, 17.6
+    tie = (driver_x, driver_y - 1.4, driver_x + 6.3, driver_y - 0.9)
+    d.substrate_tap(*tie)
+    x, y = 20.0, d.centre(tie)[1]
+    d.stack(x, y, METAL1, METAL3)
+    d.connect(METAL3, [(x, y), (x, rail_y)])
+    d.stack(x, rail_y, METAL1, METAL3)
+    d.rect(THICKOX, driver_x - 0.55, driver_y - 0.55, driver_x + 6.8, driver_y + 10.55)
+
+    cascodes, strips = d.abutted("nmosHV", driver_x, driver_y, [dict(w="10u", l="1u", ng="1")] * 2)
+    bars = [d.gate_strap(device, "top") for device in cascodes]
+    d.rect(METAL1, bars[0][0], bars[0][1], bars[1][2], bars[1][3])
+    x, y = d.centre(strips[1])[0], 20.0
+    d.stack(x, y, METAL1, METAL3)
+    jog = driver_top[0] + 0.7
+    d.connect(METAL2, [driver_top, (jog, driver_top[1])])
+    d.stack(jog, driver_top[1], METAL2, METAL3)
+    d.connect(METAL3, [(jog, driver_top[1]), (jog, y), (x, y)])
+    gate_x, gate_y = width - 1.0, driver_y + 8.0
+    for strip in (strips[0], strips[2]):
+        d.strip_via(strip, gate_y)
+    d.connect(METAL2, [(d.centre(strips[0])[0], gate_y), (width, gate_y)])
+    ncas_x, ncas_y = d.centre(bars[1])
+    d.via(ncas_x, ncas_y, METAL1, METAL2)
+    d.connect(METAL2, [(ncas_x, ncas_y), (width, ncas_y)])
+
+    switch = d.place("nmosHV", driver_x + 4.56, driver_y, w="0.3u", l="1u", ng="1")
+    source, drain = d.unique(switch.strips)
+    d.rect(METAL1, source[0], tie[1], source[2], source[3])
+    x, y = d.strip_via(drain, top=METAL3)
+    d.connect(METAL3, [(x, y), (x, drive_y)])
+    d.via(x, drive_y, METAL2, METAL3)
+    x, y = d.centre(d.gate_strap(switch, "top"))
+    d.stack(x, y, METAL1, METAL3)
+    d.connect(METAL3, [(x, y), (x, pdi_y)])
+    d.via(x, pdi_y, METAL2, METAL3)
+    d.connect(METAL2, [(0, pdi_y), (x, pdi_y)])
+
+    # Input pair in the TAIL well
+    # ABBA with the tail on the two shared strips (pair_ref, TAIL, pair_fb, TAIL,
+    # pair_ref) and a dummy on TAIL at each end.
+    chain_x, cascode_y, pair_y = 3.6, 17.0, 22.4
+    pair, strips = d.abutted("pmosHV", chain_x, pair_y, [dict(w="9u", l="1u", ng="1")] * 4)
+    dummies = [d.place("pmosHV", x, pair_y, w="9u", l="1u", ng="1") for x in (chain_x - 2.18, chain_x + 6.32)]
+    for dummy in dummies:
+        d.tie_dummy(dummy)
+    d.rect(PSD, dummies[0].active[0] - 0.18, pair_y - 0.4, dummies[1].active[2] + 0.18, pair_y + 9.4)
+    vref_bar = [d.gate_strap(pair[k], "top") for k in (0, 3)]
+    d.rect(METAL1, vref_bar[0][0], vref_bar[0][1], vref_bar[1][2], vref_bar[1][3])
+    fb_bar = [d.gate_strap(pair[k], "bottom") for k in (1, 2)]
+    d.rect(METAL1, fb_bar[0][0], fb_bar[0][1], fb_bar[1][2], fb_bar[1][3])
+
+    tail_y = pair_y + 7.5
+    left_tie = d.unique(dummies[0].strips)[1]
+    right_tie = d.unique(dummies[1].strips)[0]
+    for strip in (left_tie, strips[1], strips[3], right_tie):
+        d.strip_via(strip, tail_y)
+    d.connect(METAL2, [(0, tail_y), (d.centre(right_tie)[0], tail_y)])
+    ref_y = pair_y + 1.5
+    ref_x, _ = d.strip_via(strips[0], ref_y, top=METAL3)
+    x, _ = d.strip_via(strips[4], ref_y)
+    d.connect(METAL2, [(ref_x, ref_y), (x, ref_y)])
+    fb_x, fb_y = d.strip_via(strips[2], pair_y + 3.0, top=METAL3)
+
+    # Pair cascodes, gates on VSS
+    cas_ref = d.place("pmosHV", chain_x, cascode_y, w="4u", l="1u", ng="1")
+    cas_fb = d.place("pmosHV", chain_x + 2.76, cascode_y, w="4u", l="1u", ng="1")
+    bars = [d.gate_strap(device, "bottom") for device in (cas_ref, cas_fb)]
+    d.rect(METAL1, bars[0][0], bars[0][1], bars[1][2], bars[1][3])
+    x, y = (bars[0][2] + bars[1][0]) / 2, d.centre(bars[0])[1]
+    d.stack(x, y, METAL1, METAL3)
+    d.connect(METAL3, [(x, y), (x, rail_y)])
+    d.stack(x, rail_y, METAL1, METAL3)
+    for device, top_x, top_y, net_y in ((cas_ref, ref_x, ref_y, mirror_y), (cas_fb, fb_x, fb_y, drive_y)):
+        source, drain = d.unique(device.strips)
+        x, y = d.strip_via(source, top=METAL3)
+        d.connect(METAL3, [(top_x, top_y), (x, y)])
+        x, y = d.strip_via(drain, top=METAL3)
+        d.connect(METAL3, [(x, y), (x, net_y)])
+        d.via(x, net_y, METAL2, METAL3)
+        if device is cas_ref:
+            d.connect(METAL2, [(mirror_x, mirror_y), (x, mirror_y)])
+
+    # TAIL tie and well
+    tie_y0 = vref_bar[0][3] + 0.75
+    tie = (chain_x - 2.18, tie_y0, chain_x + 8.0, tie_y0 + 0.6)
+    d.well_tap(*tie)
+    x, _ = d.centre(right_tie)
+    d.via(x, d.centre(tie)[1], METAL1, METAL2)
+    d.connect(METAL2, [(x, d.centre(tie)[1]), (x, tail_y)])
+    d.thick_well(tie[0] - 0.92, cascode_y - 1.0, tie[2] + 0.92, tie[3] + 0.65)
+
+    # VREF and FB
+    x, vref_y = d.centre(vref_bar[0])
+    d.via(x, vref_y, METAL1, METAL2)
+    d.connect(METAL2, [(0, vref_y), (x, vref_y)])
+    x, fb_y = d.centre(fb_bar[0])
+    d.via(x, fb_y, METAL1, METAL2)
+    d.connect(METAL2, [(0, fb_y), (x, fb_y)])
+
+    # Pedestal and bleed copies in the VIN well
+    # Both chains run VIN, unit copy, cascode, output from left to right.
+    copy_x, copy_y = 15.5, 31.2
+    chains = []
+    for row in range(2):
+        devices, strips = d.abutted("pmosHV", copy_x, copy_y + row * 1.6,
+                                    [dict(w="0.5u", l="10u", ng="1"), dict(w="0.5u", l="2u", ng="1")])
+        chains.append((strips, [d.gate_strap(device, "bottom") for device in devices]))
+        d.widen(strips[1])
+    (ped, ped_bars), (bleed, bleed_bars) = chains
+    d.rect(PSD, copy_x - 0.18, copy_y - 0.4, bleed[2][2] + 0.25, copy_y + 1.6 + 0.9)
+    vin_y0 = bleed[0][3] + 0.2
+    vin_y1 = vin_y0 + 1.8
+
+    gate_tracks = []
+    for column in range(2):
+        x, y0 = d.centre(ped_bars[column])
+        y1 = d.centre(bleed_bars[column])[1]
+        d.via(x, y0, METAL1, METAL2)
+        d.via(x, y1, METAL1, METAL2)
+        d.connect(METAL2, [(x, y0), (x, y1)])
+        track_y = y0 if column == 0 else y1
+        d.stack(x, track_y, METAL2, METAL4)
+        d.connect(METAL4, [(0, track_y), (x, track_y)])
+        gate_tracks.append(track_y)
+    pg_y, pc_y = gate_tracks
+
+    x, y0 = d.strip_via(ped[0])
+    d.strip_via(bleed[0])
+    d.connect(METAL2, [(x, y0), (x, (vin_y0 + vin_y1) / 2)])
+    d.via(x, (vin_y0 + vin_y1) / 2, METAL1, METAL2)
+    x, y = d.strip_via(ped[2], top=METAL3)
+    d.connect(METAL3, [(x, y), (x, drive_y)])
+    d.via(x, drive_y, METAL2, METAL3)
+    d.connect(METAL2, [(drive_x, drive_y), (x, drive_y)])
+    x, y = d.strip_via(bleed[2])
+    d.connect(METAL2, [(x, y), (gate_x, y)])
+    d.stack(gate_x, y, METAL2, METAL3)
+    d.connect(METAL3, [(gate_x, y), (gate_x, gate_y)])
+    d.via(gate_x, gate_y, METAL2, METAL3)
+
+    # VIN rail, tie and well
+    d.rect(METAL1, 0, vin_y0, width, vin_y1)
+    tie = (copy_x - 0.4, vin_y0 + 0.45, copy_x + 13.46, vin_y1 - 0.45)
+    d.well_tap(*tie)
+    d.thick_well(tie[0] - 0.7, copy_y - 1.0, tie[2] + 0.7, tie[3] + 0.65)
+
+    # Ports
+    pdb_y = 16.1
+    d.rect(METAL2, 0, pdb_y - track / 2, 1.0, pdb_y + track / 2)
+    d.label(METAL1, "VIN",  0.5, (vin_y0 + vin_y1) / 2)
+    d.label(METAL1, "VSS",  0.5, rail_y)
+    d.label(METAL4, "PG",   0.1, pg_y)
+    d.label(METAL4, "PC",   0.1, pc_y)
+    d.label(METAL2, "PDI",  0.1, pdi_y)
+    d.label(METAL2, "PDB",  0.1, pdb_y)
+    d.label(METAL2, "VREF", 0.1, vref_y)
+    d.label(METAL2, "FB",   0.1, fb_y)
+    d.label(METAL2, "TAIL", 0.1, tail_y)
+    d.label(METAL2, "GATE", width - 0.1, gate_y)
+    d.label(METAL2, "NCAS", width - 0.1, ncas_y)
+    return d.cell
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
