@@ -290,7 +290,7 @@ class RowDrawing(Drawing):
     TRACK    = 0.3     # Metal2 to Metal4 signal width
     RAIL     = 1.2     # VSS rail height
     SHARED   = 0.3     # contact column that abutted devices share
-    RT_PITCH = 3.62    # rhigh segment pitch, implants abutted
+    RT_PITCH = 3.40    # rhigh segment pitch, the strips at one pitch across the row
     RT_BODY  = 3.22    # rhigh body width with b=4
 
     @staticmethod
