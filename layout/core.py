@@ -380,6 +380,7 @@ class RowDrawing(Drawing):
 def draw_vref(library, kit):
     d = RowDrawing(library, kit, "vref")
     track = d.TRACK
+    edge = track / 2
 
     # R_T row
     # Segment 1 (VREF) is at the right end and segment 36 (ctat) at the left. Every
@@ -423,7 +424,7 @@ def draw_vref(library, kit):
     d.rect(METAL1, 0, pg_bar[1], pg_bar[2], pg_bar[3])
     pg_y = d.centre(pg_bar)[1]
     d.via(0.4, pg_y, METAL1, METAL2)
-    d.connect(METAL2, [(0, pg_y), (0.4, pg_y)])
+    d.connect(METAL2, [(edge, pg_y), (0.4, pg_y)])
 
     row_top = devices[0].active[3]
     vin_y0 = row_top + 0.44
@@ -439,7 +440,7 @@ def draw_vref(library, kit):
     d.connect(METAL2, [(x0, y), (x1, y)])
     x, y = d.centre(pc_bar)
     d.via(x, y, METAL1, METAL2)
-    d.connect(METAL2, [(x, y), (x, pc_y), (0, pc_y)])
+    d.connect(METAL2, [(x, y), (x, pc_y), (edge, pc_y)])
     cascode_drain = drain
 
     # VIN rail, n-well tie and well
@@ -456,7 +457,7 @@ def draw_vref(library, kit):
     d.rect(METAL1, 72.4, switch.active[1], source[2], switch.active[3])
     x, y = d.centre(d.gate_strap(switch, "bottom"))
     d.via(x, y, METAL1, METAL2)
-    d.connect(METAL2, [(x, y), (x, pdi_y), (0, pdi_y)])
+    d.connect(METAL2, [(x, y), (x, pdi_y), (edge, pdi_y)])
     vss_y = 30.9
     x, y = d.strip_via(source, source[3] - 0.2)
     d.connect(METAL2, [(x, y), (x, vss_y), (vss_x, vss_y), (vss_x, vss_head_y)])
@@ -481,7 +482,7 @@ def draw_vref(library, kit):
     x0, y0 = d.strip_via(cascode_drain, top=METAL3)
     x1, y1 = d.strip_via(switch_drain, top=METAL3)
     x2, y2 = d.strip_via(segments[-2][1], top=METAL3)
-    d.connect(METAL3, [(x0, y0), (x0, vref_y), (width, vref_y)])
+    d.connect(METAL3, [(x0, y0), (x0, vref_y), (width - edge, vref_y)])
     d.connect(METAL3, [(x1, y1), (x1, vref_y)])
     d.connect(METAL3, [(x2, y2), (x2, vref_y)])
 
@@ -551,6 +552,7 @@ def load_stack(d, x, y, w, pitch, flip=False):
 def draw_erramp(library, kit):
     d = RowDrawing(library, kit, "erramp")
     track = d.TRACK
+    edge = track / 2
     width = 30.2
 
     # Channel tracks between the NMOS and PMOS halves
@@ -604,10 +606,10 @@ def draw_erramp(library, kit):
     gate_x, gate_y = width - 1.0, driver_y + 8.0
     for strip in (strips[0], strips[2]):
         d.strip_via(strip, gate_y)
-    d.connect(METAL2, [(d.centre(strips[0])[0], gate_y), (width, gate_y)])
+    d.connect(METAL2, [(d.centre(strips[0])[0], gate_y), (width - edge, gate_y)])
     ncas_x, ncas_y = d.centre(bars[1])
     d.via(ncas_x, ncas_y, METAL1, METAL2)
-    d.connect(METAL2, [(ncas_x, ncas_y), (width, ncas_y)])
+    d.connect(METAL2, [(ncas_x, ncas_y), (width - edge, ncas_y)])
 
     switch = d.place("nmosHV", driver_x + 4.56, driver_y, w="0.3u", l="1u", ng="1")
     source, drain = d.unique(switch.strips)
@@ -619,7 +621,7 @@ def draw_erramp(library, kit):
     d.stack(x, y, METAL1, METAL3)
     d.connect(METAL3, [(x, y), (x, pdi_y)])
     d.via(x, pdi_y, METAL2, METAL3)
-    d.connect(METAL2, [(0, pdi_y), (x, pdi_y)])
+    d.connect(METAL2, [(edge, pdi_y), (x, pdi_y)])
 
     # Input pair in the TAIL well
     # ABBA with the tail on the two shared strips (pair_ref, TAIL, pair_fb, TAIL,
@@ -640,7 +642,7 @@ def draw_erramp(library, kit):
     right_tie = d.unique(dummies[1].strips)[0]
     for strip in (left_tie, strips[1], strips[3], right_tie):
         d.strip_via(strip, tail_y)
-    d.connect(METAL2, [(0, tail_y), (d.centre(right_tie)[0], tail_y)])
+    d.connect(METAL2, [(edge, tail_y), (d.centre(right_tie)[0], tail_y)])
     ref_y = pair_y + 1.5
     ref_x, _ = d.strip_via(strips[0], ref_y, top=METAL3)
     x, _ = d.strip_via(strips[4], ref_y)
@@ -678,10 +680,10 @@ def draw_erramp(library, kit):
     # VREF and FB
     x, vref_y = d.centre(vref_bar[0])
     d.via(x, vref_y, METAL1, METAL2)
-    d.connect(METAL2, [(0, vref_y), (x, vref_y)])
+    d.connect(METAL2, [(edge, vref_y), (x, vref_y)])
     x, fb_y = d.centre(fb_bar[0])
     d.via(x, fb_y, METAL1, METAL2)
-    d.connect(METAL2, [(0, fb_y), (x, fb_y)])
+    d.connect(METAL2, [(edge, fb_y), (x, fb_y)])
 
     # Pedestal and bleed copies in the VIN well
     # Both chains run VIN, unit copy, cascode, output from left to right.
@@ -706,7 +708,7 @@ def draw_erramp(library, kit):
         d.connect(METAL2, [(x, y0), (x, y1)])
         track_y = y0 if column == 0 else y1
         d.stack(x, track_y, METAL2, METAL4)
-        d.connect(METAL4, [(0, track_y), (x, track_y)])
+        d.connect(METAL4, [(edge, track_y), (x, track_y)])
         gate_tracks.append(track_y)
     pg_y, pc_y = gate_tracks
 
