@@ -11,7 +11,7 @@ Xtail2     TAIL        PG        VIN         VIN   sg13_hv_pmos w=2u   l=10u  ad
 
 * --- Driver cascode gate ------------------------------------------------------
 * NCAS is a long hv diode stacked on an lv diode. The long hv stack lifts NCAS so
-* that the driver keeps about 0.4 V of drain voltage at the 22 I_P wake-up current.
+* that the driver keeps about 0.4 V of drain voltage at the 62 I_P wake-up current.
 Xncas_src  ncas_mid    PG        VIN         VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ cascoded unit copy
 Xncas_cas  NCAS        PC        ncas_mid    VIN   sg13_hv_pmos w=2u   l=2u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xncas_hv1  NCAS        NCAS      ncas_hmid1  VSS   sg13_hv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u   $ W/L 0.01, IC 9 at I_P

@@ -29,13 +29,13 @@ Xdiode1    drive      drive     diode_mid   VSS   sg13_lv_nmos w=0.3u l=10u  ad=
 Xdiode2    diode_mid  drive     VSS         VSS   sg13_lv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u   $ IC 0.5 at the pedestal
 Xdriver1   driver_top drive     driver_mid  VSS   sg13_lv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u   $ 1:1 with the diode
 Xdriver2   driver_mid drive     VSS         VSS   sg13_lv_nmos w=0.3u l=10u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u   $ leaks 0.36 nA at ff, 70 C
-Xdrv_cas1  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u  $ W/L 20, IC 0.13 at 22 I_P
+Xdrv_cas1  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u  $ W/L 20, IC 0.4 at 62 I_P
 Xdrv_cas2  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u  $ keeps driver_top below NCAS
 
 * --- Pedestal and bleed -------------------------------------------------------
 * Two equal quarter-width copies, I_P/4. The bleed feeds the driver's leakage at GATE,
 * and the pedestal puts the same current into the output diode, so the OTA itself
-* supplies only I_pass/500 and the drive node stays clear of the mirror's knee.
+* supplies only I_pass/750 and the drive node stays clear of the mirror's knee.
 Xped_src   ped_mid    PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter-width unit copy
 Xped_cas   drive      PC        ped_mid     VIN   sg13_hv_pmos w=0.5u l=2u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 Xbleed_src bleed_mid  PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ matched to the pedestal

@@ -32,7 +32,7 @@ Xt0t_p     trim0_t    trim0_c   VIN        VIN   sg13_hv_pmos w=2u   l=1u    ad=
 Xpass      VOUT       GATE      VIN        VIN   sg13_hv_pmos w=60u  l=1u ng=50 ad=11.4p as=11.76p pd=79u ps=82u   $ gm/ID 23 at 1 uA, 11 at 20 uA
 
 * --- Gate diode ---------------------------------------------------------------
-Xdiode01   diode1     GATE      VIN        VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ ten pass units in series, W/L 0.12, K = 500
+Xdiode01   diode1     GATE      VIN        VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ 15 pass units in series, W/L 0.08, K = 750
 Xdiode02   diode2     GATE      diode1     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xdiode03   diode3     GATE      diode2     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xdiode04   diode4     GATE      diode3     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
@@ -41,28 +41,49 @@ Xdiode06   diode6     GATE      diode5     VIN   sg13_hv_pmos w=1.2u l=1u    ad=
 Xdiode07   diode7     GATE      diode6     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xdiode08   diode8     GATE      diode7     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xdiode09   diode9     GATE      diode8     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xdiode10   GATE       GATE      diode9     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode10   diode10    GATE      diode9     VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode11   diode11    GATE      diode10    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode12   diode12    GATE      diode11    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode13   diode13    GATE      diode12    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode14   diode14    GATE      diode13    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xdiode15   GATE       GATE      diode14    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 
 * --- Sense copy and limit -----------------------------------------------------
 * The limit sits above the sense copy with its source on VIN. Below the copy its
-* source would swing with the sense current and kick its gate line through 2 pF.
+* source would swing with the sense current and kick its gate line through the
+* limit units' gate capacitance.
 * The gate line PL comes from bias, apart from PG.
-Xsense11   sense1a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ five strings of three pass units, W/L 2 (1:30)
-Xsense12   sense1b    GATE      sense1a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense13   TAIL       GATE      sense1b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense21   sense2a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense22   sense2b    GATE      sense2a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense23   TAIL       GATE      sense2b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense31   sense3a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense32   sense3b    GATE      sense3a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense33   TAIL       GATE      sense3b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense41   sense4a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense42   sense4b    GATE      sense4a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense43   TAIL       GATE      sense4b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense51   sense5a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense52   sense5b    GATE      sense5a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense53   TAIL       GATE      sense5b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xlimit01   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ unit copies of I_P, 20 I_P in all
+Xsense011  sense1a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ 10 strings of three pass units, W/L 4 (1:15)
+Xsense012  sense1b    GATE      sense1a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense013  TAIL       GATE      sense1b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense021  sense2a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense022  sense2b    GATE      sense2a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense023  TAIL       GATE      sense2b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense031  sense3a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense032  sense3b    GATE      sense3a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense033  TAIL       GATE      sense3b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense041  sense4a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense042  sense4b    GATE      sense4a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense043  TAIL       GATE      sense4b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense051  sense5a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense052  sense5b    GATE      sense5a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense053  TAIL       GATE      sense5b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense061  sense6a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense062  sense6b    GATE      sense6a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense063  TAIL       GATE      sense6b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense071  sense7a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense072  sense7b    GATE      sense7a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense073  TAIL       GATE      sense7b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense081  sense8a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense082  sense8b    GATE      sense8a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense083  TAIL       GATE      sense8b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense091  sense9a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense092  sense9b    GATE      sense9a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense093  TAIL       GATE      sense9b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense101  sense10a   GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense102  sense10b   GATE      sense10a   VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xsense103  TAIL       GATE      sense10b   VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+Xlimit01   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ unit copies of I_P, 60 I_P in all
 Xlimit02   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xlimit03   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xlimit04   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -82,9 +103,49 @@ Xlimit17   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=
 Xlimit18   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xlimit19   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xlimit20   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit21   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit22   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit23   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit24   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit25   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit26   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit27   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit28   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit29   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit30   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit31   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit32   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit33   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit34   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit35   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit36   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit37   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit38   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit39   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit40   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit41   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit42   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit43   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit44   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit45   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit46   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit47   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit48   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit49   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit50   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit51   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit52   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit53   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit54   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit55   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit56   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit57   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit58   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit59   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xlimit60   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * --- Power-down switches ------------------------------------------------------
-Xgate_off  GATE       PDB       VIN        VIN   sg13_hv_pmos w=1u   l=1u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ W/L 1, outdrives a 22 I_P sink
+Xgate_off  GATE       PDB       VIN        VIN   sg13_hv_pmos w=1u   l=1u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u   $ W/L 1, outdrives a 62 I_P sink
 Xsense_off limited    PDB       VIN        VIN   sg13_hv_pmos w=0.5u l=1u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * --- Divider ------------------------------------------------------------------
@@ -162,16 +223,31 @@ Cw_diode6   diode6     VSS  1f
 Cw_diode7   diode7     VSS  1f
 Cw_diode8   diode8     VSS  1f
 Cw_diode9   diode9     VSS  1f
-Cw_sense1a  sense1a    VSS  1f
-Cw_sense1b  sense1b    VSS  1f
-Cw_sense2a  sense2a    VSS  1f
-Cw_sense2b  sense2b    VSS  1f
-Cw_sense3a  sense3a    VSS  1f
-Cw_sense3b  sense3b    VSS  1f
-Cw_sense4a  sense4a    VSS  1f
-Cw_sense4b  sense4b    VSS  1f
-Cw_sense5a  sense5a    VSS  1f
-Cw_sense5b  sense5b    VSS  1f
+Cw_diode10  diode10    VSS  1f
+Cw_diode11  diode11    VSS  1f
+Cw_diode12  diode12    VSS  1f
+Cw_diode13  diode13    VSS  1f
+Cw_diode14  diode14    VSS  1f
+Cw_sense1a   sense1a    VSS  1f
+Cw_sense1b   sense1b    VSS  1f
+Cw_sense2a   sense2a    VSS  1f
+Cw_sense2b   sense2b    VSS  1f
+Cw_sense3a   sense3a    VSS  1f
+Cw_sense3b   sense3b    VSS  1f
+Cw_sense4a   sense4a    VSS  1f
+Cw_sense4b   sense4b    VSS  1f
+Cw_sense5a   sense5a    VSS  1f
+Cw_sense5b   sense5b    VSS  1f
+Cw_sense6a   sense6a    VSS  1f
+Cw_sense6b   sense6b    VSS  1f
+Cw_sense7a   sense7a    VSS  1f
+Cw_sense7b   sense7b    VSS  1f
+Cw_sense8a   sense8a    VSS  1f
+Cw_sense8b   sense8b    VSS  1f
+Cw_sense9a   sense9a    VSS  1f
+Cw_sense9b   sense9b    VSS  1f
+Cw_sense10a   sense10a    VSS  1f
+Cw_sense10b   sense10b    VSS  1f
 Cw_limited  limited    VSS  3f
 * taps and mux
 Cw_tap0     tap0       VSS  2f
