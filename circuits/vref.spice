@@ -62,7 +62,7 @@ Xdiode    VSS        VSS       ctat       ctat  sg13_lv_pmos w=4.1u l=1u   ad=1.
 * --- Filter ---------------------------------------------------------------------
 * With R_T the MIM low-passes VREF at about 6 kHz, which smooths the copy's spike on a
 * fast VIN edge. VREF still settles in about 0.15 ms after PD release.
-Xfilter   VREF       VSS       cap_cmim w=44.5u l=44.5u   $ 3 pF, top plate on VREF
+Xfilter   VREF       VSS       cap_cmim w=88u l=22.5u   $ 3 pF, top plate on VREF
 
 * --- Power-down ---------------------------------------------------------------
 Xvref_off VREF       PDI       VSS        VSS   sg13_hv_nmos w=1u   l=0.5u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u

@@ -1125,6 +1125,20 @@ def draw_vref(library, kit):
     d.connect(METAL3, [(x1, y1), (x1, vref_y)])
     d.connect(METAL3, [(x2, y2), (x2, vref_y)])
 
+    # Filter capacitor over the R_T row
+    # The plate is stretched to fit under the copy row; its top plate reaches the
+    # VREF riser above the bottom plate, below the PG and PC shield of the core.
+    filter_x, filter_y = 40.0, 2.0
+    filter_cap = d.place("cmim", filter_x, filter_y, w="88u", l="22.5u")
+    plate = bbox_of(boxes(filter_cap.reference, TOPMETAL1))
+    bottom = bbox_of(boxes(filter_cap.reference, METAL5))
+    tap_y = 27.0
+    d.rect(TOPMETAL1, x2 - TOPMETAL1_WIDTH / 2, plate[3] - 1.0, x2 + TOPMETAL1_WIDTH / 2, tap_y)
+    d.stack(x2, tap_y, METAL3, TOPMETAL1)
+    for x in (bottom[0] + 5.0, (bottom[0] + bottom[2]) / 2, bottom[2] - 5.0):
+        d.rect(METAL5, x - 1.0, rail_y - 0.3, x + 1.0, bottom[1] + 0.5)
+        d.stack(x, rail_y, METAL1, METAL5)
+
     # Ports
     d.rect(METAL2, 0, ctat_y - track / 2, 1.0, ctat_y + track / 2)
     d.label(METAL1, "VIN",  0.5, (vin_y0 + vin_y1) / 2)
