@@ -41,6 +41,7 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 NSD       = (7, 0)
 EXTBLOCK  = (111, 0)
+POLYRES   = (128, 0)
 SUBSTRATE = (40, 25)   # Magic reads a shape here as p-well
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
@@ -73,7 +74,18 @@ NWELL_OVER_TIE = 0.62    # NW.e1, tie among thick-oxide devices
 GRID           = 0.005
 INNER_PAD      = VIA_SIZE + 2 * VIA_END   # square via pad
 INNER_PAD_LENGTH = 0.60  # stretched pad, over the Metal2 to Metal5 minimum area of 0.144 um2
-TAB_PAD        = 0.45    # Metal1 pad of a gate tab, over the Metal1 minimum area of 0.09 um2
+PAD_LENGTH     = 0.40    # stretched Metal1 via pad, over the Metal1 minimum area of 0.09 um2
+SHARED         = 0.3     # contact column that abutted devices share
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+
+RAIL           = 1.2     # VSS rail height
+TRACK          = 0.3     # Metal2 to Metal4 signal width
+RHIGH          = dict(w="0.5u", l="20.7u", b="4")   # one segment of R_P or R_T
+RHIGH_BODY     = 3.22    # body width of a segment
+RHIGH_PITCH    = 3.40    # so the strips keep one pitch across segment joins
 
 
 def snap(value):
@@ -129,15 +141,11 @@ class Device:
     """A placed kit device and its terminals, in the parent's coordinates."""
 
     def __init__(self, reference):
+        # The lv pmos PCell draws its strips and gate twice.
         self.reference = reference
-        self.strips = sorted(boxes(reference, METAL1), key=lambda box: (box[0], box[1]))
-        self.gates = sorted(boxes(reference, GATPOLY), key=lambda box: (box[0], box[1]))
+        self.strips = sorted(set(boxes(reference, METAL1)), key=lambda box: (box[0], box[1]))
+        self.gates = sorted(set(boxes(reference, GATPOLY)), key=lambda box: (box[0], box[1]))
         self.active = bbox_of(boxes(reference, ACTIV))
-
-    @property
-    def bbox(self):
-        (x0, y0), (x1, y1) = self.reference.bounding_box()
-        return x0, y0, x1, y1
 
 
 def boxes(reference, layer):
@@ -155,6 +163,22 @@ def bbox_of(shapes):
             points += [tuple(point) for point in shape.points]
     xs, ys = zip(*points)
     return snap(min(xs)), snap(min(ys)), snap(max(xs)), snap(max(ys))
+
+
+def centre_x(box):
+    return (box[0] + box[2]) / 2
+
+
+def centre_y(box):
+    return (box[1] + box[3]) / 2
+
+
+def centre(box):
+    return centre_x(box), centre_y(box)
+
+
+def um(value):
+    return f"{value:g}u"
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +202,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                                       layer=layer[0], datatype=layer[1]))
 
-    def wire(self, layer, points, width):
+    def wire(self, layer, points, width=TRACK):
         """Manhattan wire through points, square ends extended by half the width."""
         path = gdstk.FlexPath([(snap(x), snap(y)) for x, y in points], width, ends="extended", joins="natural",
                               layer=layer[0], datatype=layer[1])
@@ -282,8 +306,106 @@ class Drawing:
         half = CONT_SIZE / 2 + POLY_OVER_CONT
         self.rect(GATPOLY, x - half, edge, x + half, reach)
         self.rect(CONT, x - CONT_SIZE / 2, centre - CONT_SIZE / 2, x + CONT_SIZE / 2, centre + CONT_SIZE / 2)
-        self.rect(METAL1, x - TAB_PAD / 2, centre - INNER_PAD / 2, x + TAB_PAD / 2, centre + INNER_PAD / 2)
+        self.rect(METAL1, x - PAD_LENGTH / 2, centre - INNER_PAD / 2, x + PAD_LENGTH / 2, centre + INNER_PAD / 2)
         return x, centre
+
+    def gate_line(self, devices, side="top"):
+        """Gate straps of devices in a row, joined into one Metal1 bar; returns the straps."""
+        bars = [self.gate_strap(device, side) for device in devices]
+        self.rect(METAL1, bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+        return bars
+
+    def strip_pad(self, strip, y=None, along="x"):
+        """Metal1 pad for a via on a source or drain strip, stretched along x or y (M1.d)."""
+        x, middle = centre(strip)
+        y = middle if y is None else y
+        half_x, half_y = (PAD_LENGTH / 2, INNER_PAD / 2) if along == "x" else (INNER_PAD / 2, PAD_LENGTH / 2)
+        self.rect(METAL1, x - half_x, y - half_y, x + half_x, y + half_y)
+        return x, y
+
+    def strip_via(self, strip, y=None, top=METAL2, along="x"):
+        """Via stack on a strip's pad, at y or the strip's middle."""
+        x, y = self.strip_pad(strip, y, along)
+        self.stack(x, y, METAL1, top)
+        return x, y
+
+    def widen(self, strip):
+        """Metal1 over the gates' edges, for a shared strip without a via."""
+        x = centre_x(strip)
+        self.rect(METAL1, x - PAD_LENGTH / 2, strip[1], x + PAD_LENGTH / 2, strip[3])
+
+    def abutted(self, kind, x, y, sizes):
+        """Devices in one diffusion, each sharing a strip with the next; returns them and the strips."""
+        devices = []
+        for size in sizes:
+            device = self.place(kind, x, y, **{"ng": "1", **size})
+            devices.append(device)
+            x += device.active[2] - device.active[0] - SHARED
+        strips = [devices[0].strips[0]] + [device.strips[-1] for device in devices]
+        return devices, strips
+
+    def tie_dummy(self, device):
+        """Gate strap of a dummy above its active area, joined on Metal1 to both strips."""
+        bar = self.gate_strap(device, "top")
+        left, right = device.strips
+        self.rect(METAL1, left[0], device.active[3] - 0.1, bar[0] + 0.3, bar[3])
+        self.rect(METAL1, bar[2] - 0.3, device.active[3] - 0.1, right[2], bar[3])
+        return bar
+
+    def implant_fill(self, devices, layer=PSD):
+        """One implant box over devices, so their own boxes leave no notches between them."""
+        self.rect(layer, *bbox_of([box for device in devices for box in boxes(device.reference, layer)]))
+
+    def thick_well(self, x0, y0, x1, y1):
+        self.rect(NWELL, x0, y0, x1, y1)
+        self.rect(THICKOX, x0, y0, x1, y1)
+
+    def rhigh_row(self, x, y, count, mirrored, dummies=()):
+        """Row of rhigh segments from x, every other one mirrored so that neighbours meet head to head.
+
+        Positions of parity mirrored are mirrored. Returns each segment's lower and
+        upper heads.
+        """
+        segments = [self.rhigh_segment(x + position * RHIGH_PITCH, y, position % 2 == mirrored, position in dummies)
+                    for position in range(count)]
+
+        # The segments' implants leave notches between heads, so one block covers the row.
+        for layer in (PSD, NSD, EXTBLOCK):
+            self.rect(layer, x - 0.18, y - 0.61, x + (count - 1) * RHIGH_PITCH + RHIGH_BODY + 0.18, y + 22.45)
+        return segments
+
+    def rhigh_segment(self, x, y, mirrored, dummy=False):
+        """rhigh segment with its body's left edge at x; returns its lower and upper heads."""
+        cell = self.kit.cell("rhigh", **RHIGH)
+        if dummy:
+            cell = self.dummy_rhigh(cell)
+        origin, rotation = ((x + RHIGH_BODY, y), 3.141592653589793) if mirrored else ((x, y), 0)
+        reference = gdstk.Reference(cell, origin, rotation=rotation, x_reflection=mirrored)
+        self.cell.add(reference)
+        heads = sorted(Device(reference).strips, key=lambda box: box[1])
+        return heads[0], heads[-1]
+
+    def dummy_rhigh(self, cell):
+        """The segment with its body on GatPoly instead of PolyRes.
+
+        The masks are the same, but Magic reads the body as poly wire. A shorted rhigh
+        comes out of Magic with an undefined width, which the sign-off refuses.
+        """
+        name = cell.name + "_dummy"
+        if name not in self.kit.cells:
+            copy = cell.copy(name, deep_copy=True)
+            for polygon in copy.polygons:
+                if (polygon.layer, polygon.datatype) == POLYRES:
+                    polygon.layer, polygon.datatype = GATPOLY
+            self.kit.cells[name] = copy
+        return self.kit.cells[name]
+
+    def series(self, segments, first, last, end):
+        """Joins segments first to last head to head, from first's head end (0 lower, 1 upper)."""
+        for position in range(first, last):
+            side = end if (position - first) % 2 == 0 else 1 - end
+            left, right = segments[position][side], segments[position + 1][side]
+            self.rect(METAL1, left[0], left[1], right[2], right[3])
 
 
 def write(library, cell, path):
@@ -319,41 +441,15 @@ CARM_VIN_W  = 4.0     # Xcarm_vin, arm_n to VIN (um)
 CARM_VIN_L  = 4.0
 
 PTAT_WIDTH  = 86.2
-RAIL        = 1.2     # VSS rail height
 VIN_Y       = 31.44   # VIN rail, lower edge
 VIN_HEIGHT  = 1.8
-WIRE        = 0.3     # Metal2 to Metal4 signal width
 STACK_PITCH = 1.1     # long single gates, one above the other
 
 RP_Y        = 2.4
-RP_PITCH    = 3.40    # as in vref's R_T row, so the legs keep one pitch across joins
-RP_BODY     = 3.22
-RP_X        = PTAT_WIDTH - 1.2 - 9 * RP_PITCH - RP_BODY   # left edge of the row, dummies included
+RP_X        = PTAT_WIDTH - 1.2 - 9 * RHIGH_PITCH - RHIGH_BODY   # left edge of the row, dummies included
 
 # Metal4 bus heights
 BUS = {"ngate": 20.6, "ncasc": 21.4, "PG": 22.2, "PC": 23.0, "arm_n": 23.8, "kick_s": 24.6, "PDI": 25.4}
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def centre_x(box):
-    return (box[0] + box[2]) / 2
-
-
-def centre_y(box):
-    return (box[1] + box[3]) / 2
-
-
-def abut(d, kind, x, y, sizes):
-    """Devices in one diffusion, each sharing its right strip with the next one's left."""
-    devices = []
-    for size in sizes:
-        device = d.place(kind, x, y, ng="1", **size)
-        devices.append(device)
-        x += device.active[2] - device.active[0] - 0.3
-    return devices
 
 
 def long_stack(d, kind, x, top, count, size, tab_x, first=1):
@@ -372,14 +468,11 @@ def long_stack(d, kind, x, top, count, size, tab_x, first=1):
     return devices, devices[0].strips[1 - sides[0]], devices[-1].strips[1 - sides[-1]], tabs
 
 
-def resistor_segment(d, x, mirrored):
-    params = dict(w="0.5u", l="20.7u", b="4")
-    if mirrored:
-        device = d.place("rhigh", x + RP_BODY, RP_Y, rotation=180, mirror=True, **params)
-    else:
-        device = d.place("rhigh", x, RP_Y, **params)
-    heads = sorted(device.strips, key=lambda box: box[1])
-    return heads[0], heads[-1]
+def vin_riser(d, x, y):
+    """Metal2 from a strip at (x, y) up to the VIN rail."""
+    d.via(x, y, METAL1, METAL2)
+    d.wire(METAL2, [(x, y), (x, VIN_Y + 0.9)])
+    d.via(x, VIN_Y + 0.9, METAL1, METAL2)
 
 
 class Buses:
@@ -394,7 +487,7 @@ class Buses:
         if layer != METAL3:
             self.d.stack(x, y, layer, METAL3, along)
         if abs(y - bus) > 1e-6:
-            self.d.wire(METAL3, [(x, y), (x, bus)], WIRE)
+            self.d.wire(METAL3, [(x, y), (x, bus)])
         self.d.via(x, bus, METAL3, METAL4)
         self.reach(net, x)
 
@@ -404,7 +497,7 @@ class Buses:
 
     def draw(self):
         for net, (low, high) in self.span.items():
-            self.d.wire(METAL4, [(low, BUS[net]), (high, BUS[net])], WIRE)
+            self.d.wire(METAL4, [(low, BUS[net]), (high, BUS[net])])
 
 
 @drawer("ptat")
@@ -434,9 +527,7 @@ def draw_ptat(library, kit):
         y = rows[row]
         for column in (1, 2, 3):
             units[row, column] = d.place("nmosHV", columns[column], y, **unit)
-        bars = [d.gate_strap(units[row, column], "top") for column in (1, 2, 3)]
-        d.rect(METAL1, bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
-        units[row, "bar"] = bars[0]
+        units[row, "bar"] = d.gate_line([units[row, column] for column in (1, 2, 3)])[0]
 
         # dummy columns, all on VSS
         for column, frame in ((0, 0.3), (4, 41.2)):
@@ -483,23 +574,23 @@ def draw_ptat(library, kit):
             for x in xs:
                 d.via(x, y, METAL1, METAL2)
             end = ends[net]
-            d.wire(METAL2, [(min(xs + [end]), y), (max(xs + [end]), y)], WIRE)
+            d.wire(METAL2, [(min(xs + [end]), y), (max(xs + [end]), y)])
             d.via(end, y, METAL2, METAL3)
             if net == "d8":
                 d8_track_y[row] = y
     rtop_ys = [rows[row] + tracks[row]["rtop"] for row in (1, 2, 3)]
     d8_ys = [d8_track_y[row] for row in (1, 2, 3)]
-    d.wire(METAL3, [(x_rtop, rtop_ys[-1]), (x_rtop, 1.7)], WIRE)
-    d.wire(METAL3, [(x_d8, d8_ys[0]), (x_d8, d8_ys[-1])], WIRE)
+    d.wire(METAL3, [(x_rtop, rtop_ys[-1]), (x_rtop, 1.7)])
+    d.wire(METAL3, [(x_d8, d8_ys[0]), (x_d8, d8_ys[-1])])
 
     # Xn1's source to the rail
-    d.wire(METAL3, [(x_vss, rows[2] + 2.2), (x_vss, RAIL / 2)], WIRE)
+    d.wire(METAL3, [(x_vss, rows[2] + 2.2), (x_vss, RAIL / 2)])
     d.stack(x_vss, RAIL / 2, METAL1, METAL3)
 
     # ngate: the three row straps
     for row in (1, 2, 3):
         d.stack(x_ng, centre_y(units[row, "bar"]), METAL1, METAL3, "x")
-    d.wire(METAL3, [(x_ng, centre_y(units[1, "bar"])), (x_ng, BUS["ngate"])], WIRE)
+    d.wire(METAL3, [(x_ng, centre_y(units[1, "bar"])), (x_ng, BUS["ngate"])])
     d.via(x_ng, BUS["ngate"], METAL3, METAL4)
     buses.reach("ngate", x_ng)
 
@@ -519,18 +610,18 @@ def draw_ptat(library, kit):
     d8_y = d8_track_y[2]
     for strip in xnc8.strips[0::2]:
         d.via(centre_x(strip), d8_y, METAL1, METAL2)
-    d.wire(METAL2, [(x_d8, d8_y), (centre_x(xnc8.strips[-1]), d8_y)], WIRE)
+    d.wire(METAL2, [(x_d8, d8_y), (centre_x(xnc8.strips[-1]), d8_y)])
     pg_y = rows[2] + 6.0
     for strip in xnc8.strips[1::2]:
         d.via(centre_x(strip), pg_y, METAL1, METAL2)
     x_pg = centre_x(xnc8.strips[3])
-    d.wire(METAL2, [(centre_x(xnc8.strips[1]), pg_y), (x_pg, pg_y)], WIRE)
+    d.wire(METAL2, [(centre_x(xnc8.strips[1]), pg_y), (x_pg, pg_y)])
 
     # d1 under the pair's first row, ngate from Xnc1's drain
     d1_y = rows[1] + 2.0
-    d.wire(METAL3, [(x_d1, rows[2] + 3.0), (x_d1, d1_y)], WIRE)
+    d.wire(METAL3, [(x_d1, rows[2] + 3.0), (x_d1, d1_y)])
     d.via(x_d1, d1_y, METAL2, METAL3)
-    d.wire(METAL2, [(x_d1, d1_y), (centre_x(xnc1.strips[0]), d1_y)], WIRE)
+    d.wire(METAL2, [(x_d1, d1_y), (centre_x(xnc1.strips[0]), d1_y)])
     d.via(centre_x(xnc1.strips[0]), d1_y, METAL1, METAL2)
     buses.drop("ngate", centre_x(xnc1.strips[1]), rows[1] + 1.36)
 
@@ -538,35 +629,27 @@ def draw_ptat(library, kit):
     # R_P row
     # --------------------------------------------------------------------------
     # Position 1 carries rtop and position 8 ends on VSS, both at the bottom;
-    # positions 0 and 9 are dummies. Every other segment is mirrored, so that
-    # neighbours meet head to head.
-    segments = [resistor_segment(d, RP_X + position * RP_PITCH, position % 2 == 0) for position in range(10)]
-    for position in range(1, 8):
-        end = 1 if position % 2 == 1 else 0
-        left, right = segments[position][end], segments[position + 1][end]
-        d.rect(METAL1, left[0], left[1], right[2], right[3])
-    for layer in (PSD, NSD, EXTBLOCK):
-        d.rect(layer, RP_X - 0.18, RP_Y - 0.61, RP_X + 9 * RP_PITCH + 3.4, RP_Y + 22.45)
+    # positions 0 and 9 are dummies.
+    segments = d.rhigh_row(RP_X, RP_Y, 10, 0)
+    d.series(segments, 1, 8, 1)
 
     # Magic gives an rhigh over bare substrate the node of some unrelated well as
     # its body (VIN or PC here). The marker makes the row p-well, so the bodies
     # extract on VSS, as built and as in the schematic.
-    d.rect(SUBSTRATE, RP_X - 0.2, RP_Y - 0.61, RP_X + 9 * RP_PITCH + 3.42, RP_Y + 22.45)
+    d.rect(SUBSTRATE, RP_X - 0.2, RP_Y - 0.61, RP_X + 9 * RHIGH_PITCH + 3.42, RP_Y + 22.45)
     for position in (0, 8, 9):
         lower = segments[position][0]
         d.rect(METAL1, lower[0], RAIL / 2, lower[2], lower[3])
     for position in (0, 9):
-        upper = segments[position][1]
-        x, y = centre_x(upper), centre_y(upper)
+        x, y = centre(segments[position][1])
         d.via(x, y, METAL1, METAL2)
-        d.wire(METAL2, [(x, y), (x, RAIL / 2)], WIRE)
+        d.wire(METAL2, [(x, y), (x, RAIL / 2)])
         d.via(x, RAIL / 2, METAL1, METAL2)
     vss_head = segments[9][1]
 
     # rtop from the pair
-    head = segments[1][0]
-    x_head, y_head = centre_x(head), centre_y(head)
-    d.wire(METAL3, [(x_rtop, 1.7), (x_head, 1.7), (x_head, y_head)], WIRE)
+    x_head, y_head = centre(segments[1][0])
+    d.wire(METAL3, [(x_rtop, 1.7), (x_head, 1.7), (x_head, y_head)])
     d.stack(x_head, y_head, METAL1, METAL3)
 
     # --------------------------------------------------------------------------
@@ -577,18 +660,16 @@ def draw_ptat(library, kit):
     mirror_y, cascode_y = 29.0, 26.1
     long_unit = dict(w="2u", l="10u")
     short_unit = dict(w="2u", l="2u")
-    dummy_a, xp1 = abut(d, "pmosHV", 41.98, mirror_y, [long_unit, long_unit])
-    xp8, dummy_b = abut(d, "pmosHV", xp1.active[2] + 0.6, mirror_y, [long_unit, long_unit])
-    pg_bars = [d.gate_strap(xp1, "bottom"), d.gate_strap(xp8, "bottom")]
-    d.rect(METAL1, pg_bars[0][0], pg_bars[0][1], pg_bars[1][2], pg_bars[1][3])
+    (dummy_a, xp1), _ = d.abutted("pmosHV", 41.98, mirror_y, [long_unit, long_unit])
+    (xp8, dummy_b), _ = d.abutted("pmosHV", xp1.active[2] + 0.6, mirror_y, [long_unit, long_unit])
+    pg_bars = d.gate_line([xp1, xp8], "bottom")
     for dummy in (dummy_a, dummy_b):
         d.gate_strap(dummy, "top")
         d.rect(METAL1, dummy.strips[0][0], dummy.active[3], dummy.strips[1][2], VIN_Y)
 
     xpc1 = d.place("pmosHV", xp1.active[2] - 2.68, cascode_y, ng="1", **short_unit)
     xpc8 = d.place("pmosHV", xp8.active[0], cascode_y, ng="1", **short_unit)
-    pc_bars = [d.gate_strap(xpc1, "bottom"), d.gate_strap(xpc8, "bottom")]
-    d.rect(METAL1, pc_bars[0][0], pc_bars[0][1], pc_bars[1][2], pc_bars[1][3])
+    pc_bars = d.gate_line([xpc1, xpc8], "bottom")
     for x in (xpc1.active[0] - 0.6 - 2.68, xpc8.active[2] + 0.6):
         dummy = d.place("pmosHV", x, cascode_y, ng="1", **short_unit)
         d.gate_strap(dummy, "bottom")
@@ -601,24 +682,24 @@ def draw_ptat(library, kit):
         x = centre_x(lower)
         d.via(x, cascode_y + 1.5, METAL1, METAL2)
         d.via(x, mirror_y + 0.5, METAL1, METAL2)
-        d.wire(METAL2, [(x, cascode_y + 1.5), (x, mirror_y + 0.5)], WIRE)
+        d.wire(METAL2, [(x, cascode_y + 1.5), (x, mirror_y + 0.5)])
 
     x_pg_right = centre_x(xpc8.strips[1])
     d.stack(x_pg_right, centre_y(pg_bars[1]), METAL1, METAL3, "x")
     buses.drop("PG", x_pg_right, cascode_y + 1.0)
-    d.wire(METAL3, [(x_pg_right, cascode_y + 1.0), (x_pg_right, centre_y(pg_bars[1]))], WIRE)
+    d.wire(METAL3, [(x_pg_right, cascode_y + 1.0), (x_pg_right, centre_y(pg_bars[1]))])
     buses.drop("ngate", centre_x(xpc1.strips[0]), cascode_y + 1.0)
     buses.drop("PC", 64.9, centre_y(pc_bars[1]), along="x")
 
     # --------------------------------------------------------------------------
     # Start-up detector Xdet and Xdet_c
     # --------------------------------------------------------------------------
-    xdet, xdet_c = abut(d, "pmosHV", 42.3, cascode_y, [long_unit, short_unit])
+    (xdet, xdet_c), _ = d.abutted("pmosHV", 42.3, cascode_y, [long_unit, short_unit])
     det_bar = d.gate_strap(xdet, "bottom")
     det_c_bar = d.gate_strap(xdet_c, "bottom")
     vin_riser(d, centre_x(xdet.strips[0]), cascode_y + 1.0)
     buses.drop("PG", x_pg, centre_y(det_bar), along="x")
-    d.wire(METAL3, [(x_pg, pg_y), (x_pg, BUS["PG"])], WIRE)
+    d.wire(METAL3, [(x_pg, pg_y), (x_pg, BUS["PG"])])
     d.via(x_pg, pg_y, METAL2, METAL3)
     buses.drop("PC", centre_x(det_c_bar), centre_y(det_c_bar), along="x")
     buses.drop("arm_n", centre_x(xdet_c.strips[1]), cascode_y + 1.0)
@@ -628,7 +709,7 @@ def draw_ptat(library, kit):
     # --------------------------------------------------------------------------
     switch = dict(w="1u", l="0.5u")
     switch_y = 26.6
-    xkick_en, xinj_ng = abut(d, "pmosHV", 70.2, switch_y, [switch, dict(w="1u", l="5u")])
+    (xkick_en, xinj_ng), _ = d.abutted("pmosHV", 70.2, switch_y, [switch, dict(w="1u", l="5u")])
     pdi_bar = d.gate_strap(xkick_en, "bottom")
     d.rect(METAL1, 69.75, pdi_bar[1], pdi_bar[2], pdi_bar[3])
     arm_bar = d.gate_strap(xinj_ng, "bottom")
@@ -638,7 +719,7 @@ def draw_ptat(library, kit):
     buses.drop("arm_n", 73.9, centre_y(arm_bar), along="x")
     buses.drop("ngate", centre_x(xinj_ng.strips[1]), switch_y + 0.5)
 
-    xpg_off, xpc_off = abut(d, "pmosHV", 77.36, switch_y, [switch, switch])
+    (xpg_off, xpc_off), _ = d.abutted("pmosHV", 77.36, switch_y, [switch, switch])
     pdb_bars = [d.gate_strap(xpg_off, "bottom"), d.gate_strap(xpc_off, "bottom")]
     pdb_x = 79.9
     d.rect(METAL1, pdb_bars[0][0], pdb_bars[0][1], pdb_x + INNER_PAD / 2, pdb_bars[0][3])
@@ -650,7 +731,7 @@ def draw_ptat(library, kit):
 
     xpc_clamp = d.place("pmosHV", 82.0, switch_y, ng="1", w="0.3u", l="2u")
     clamp_bar = d.gate_strap(xpc_clamp, "top")
-    strip_pad(d, xpc_clamp.strips[0], "x")
+    d.strip_pad(xpc_clamp.strips[0])
     buses.drop("PC", centre_x(xpc_clamp.strips[0]), centre_y(xpc_clamp.active))
     buses.drop("PG", centre_x(clamp_bar), centre_y(clamp_bar), along="x")
     drain = xpc_clamp.strips[1]
@@ -669,9 +750,8 @@ def draw_ptat(library, kit):
     d.rect(METAL1, vin_end[0], vin_end[1], vin_end[2], VIN_Y)
     for tab in tabs:
         d.via(*tab, METAL1, METAL2)
-    strip_pad(d, pc_end)
-    d.via(centre_x(pc_end), centre_y(pc_end), METAL1, METAL2)
-    d.wire(METAL2, [(centre_x(pc_end), centre_y(pc_end)), (spine, centre_y(pc_end)), (spine, tabs[0][1])], WIRE)
+    x, y = d.strip_via(pc_end, along="y")
+    d.wire(METAL2, [(x, y), (spine, y), (spine, tabs[0][1])])
     d.stack(spine, BUS["PC"], METAL2, METAL4)
     buses.reach("PC", spine)
 
@@ -683,13 +763,12 @@ def draw_ptat(library, kit):
     d.rect(METAL1, vin_end[0], vin_end[1], vin_end[2], VIN_Y)
     for tab in tabs[:2]:
         d.via(*tab, METAL1, METAL2)
-    d.wire(METAL2, [tabs[0], tabs[1]], WIRE)
+    d.wire(METAL2, [tabs[0], tabs[1]])
     buses.drop("PG", spine, tabs[1][1], METAL2)
     buses.drop("arm_n", *tabs[2])
     ncasc_link = chain[1].strips[0]
     buses.drop("ncasc", centre_x(ncasc_link), chain[2].active[3] + 0.4)
-    strip_pad(d, kick_end)
-    buses.drop("kick_s", centre_x(kick_end), centre_y(kick_end))
+    buses.drop("kick_s", *d.strip_pad(kick_end, along="y"))
 
     # --------------------------------------------------------------------------
     # Cascode bias chain, NMOS, and the small NMOS
@@ -699,10 +778,9 @@ def draw_ptat(library, kit):
     _, ncasc_end, vss_end, tabs = long_stack(d, "nmosHV", x, 25.2, 5, weak, lambda index: spine, first=0)
     for tab in tabs:
         d.via(*tab, METAL1, METAL2)
-    strip_pad(d, ncasc_end)
-    d.via(centre_x(ncasc_end), centre_y(ncasc_end), METAL1, METAL2)
-    d.wire(METAL2, [(centre_x(ncasc_end), centre_y(ncasc_end)), (spine, centre_y(ncasc_end))], WIRE)
-    d.wire(METAL2, [tabs[0], tabs[-1]], WIRE)
+    x, y = d.strip_via(ncasc_end, along="y")
+    d.wire(METAL2, [(x, y), (spine, y)])
+    d.wire(METAL2, [tabs[0], tabs[-1]])
     d.stack(spine, BUS["ncasc"], METAL2, METAL4)
     buses.reach("ncasc", spine)
     d.rect(METAL1, 0.3, vss_end[1], vss_end[2], vss_end[3])
@@ -718,9 +796,8 @@ def draw_ptat(library, kit):
     vss_bar = (0.3, 30.44, 8.0, 30.84)
     d.rect(METAL1, *vss_bar)
     xng_off = d.place("nmosHV", 1.4, off_y, ng="1", **switch)
-    xnc_off, xarm_pd = abut(d, "nmosHV", 3.4, off_y, [switch, switch])
-    bars = [d.gate_strap(device, "bottom") for device in (xng_off, xnc_off, xarm_pd)]
-    d.rect(METAL1, bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+    (xnc_off, xarm_pd), _ = d.abutted("nmosHV", 3.4, off_y, [switch, switch])
+    bars = d.gate_line([xng_off, xnc_off, xarm_pd], "bottom")
     for strip in (xng_off.strips[0], xnc_off.strips[1]):
         d.rect(METAL1, strip[0], strip[1], strip[2], vss_bar[1])
     d.rect(METAL1, 0.3, xng_off.active[1], xng_off.strips[0][2], xng_off.active[3])
@@ -766,8 +843,7 @@ def draw_ptat(library, kit):
     d.well_tap(13.4, VIN_Y + 0.45, width - 1.2, vin_top - 0.45)
     well_top = vin_top - 0.45 + NWELL_OVER_TIE + 0.03
     for x0, y0 in ((12.75, 20.5), (41.0, 25.2)):
-        d.rect(NWELL, x0, y0, width - 0.5, well_top)
-        d.rect(THICKOX, x0, y0, width - 0.5, well_top)
+        d.thick_well(x0, y0, width - 0.5, well_top)
     d.rect(PSD, 41.6, 25.7, 85.3, 31.4)
     d.rect(THICKOX, 1.1, 1.1, 48.3, 20.5)
     d.rect(THICKOX, 1.1, 20.5, 12.75, 31.0)
@@ -775,34 +851,17 @@ def draw_ptat(library, kit):
     # --------------------------------------------------------------------------
     # Buses and ports
     # --------------------------------------------------------------------------
-    edge = width - WIRE / 2
+    edge = width - TRACK / 2
     for net in ("PG", "PC", "PDI"):
         buses.reach(net, edge)
     buses.draw()
-    d.wire(METAL4, [(pdb_x, pdb_y), (edge, pdb_y)], WIRE)
+    d.wire(METAL4, [(pdb_x, pdb_y), (edge, pdb_y)])
     for net in ("PG", "PC", "PDI"):
         d.label(METAL4, net, width - 0.2, BUS[net])
     d.label(METAL4, "PDB", width - 0.2, pdb_y)
     d.label(METAL1, "VIN", 0.6, VIN_Y + VIN_HEIGHT / 2)
     d.label(METAL1, "VSS", 0.6, RAIL / 2)
     return d.cell
-
-
-def strip_pad(d, strip, along="y"):
-    """Metal1 around a via on a 0.3 um strip, stretched to the minimum area."""
-    x, y = centre_x(strip), centre_y(strip)
-    if along == "y":
-        d.rect(METAL1, x - INNER_PAD / 2, y - TAB_PAD / 2, x + INNER_PAD / 2, y + TAB_PAD / 2)
-    else:
-        d.rect(METAL1, x + INNER_PAD / 2 - TAB_PAD, y - INNER_PAD / 2, x + INNER_PAD / 2, y + INNER_PAD / 2)
-
-
-def vin_riser(d, x, y):
-    """Metal2 from a strip at (x, y) up to the VIN rail."""
-    d.via(x, y, METAL1, METAL2)
-    d.wire(METAL2, [(x, y), (x, VIN_Y + 0.9)], WIRE)
-    d.via(x, VIN_Y + 0.9, METAL1, METAL2)
-
 
 
 # ------------------------------------------------------------------------------
@@ -857,15 +916,15 @@ def draw_core(library, kit, cells):
         for name in CORE_CELLS:
             layer, (_, y) = port(cells[name], net)
             if name == "ptat":
-                target = gap + WIRE / 2
+                target = gap + TRACK / 2
             else:
-                target = origins[name] - WIRE / 2
-            core.wire(layer, [(riser, y), (target, y)], WIRE)
+                target = origins[name] - TRACK / 2
+            core.wire(layer, [(riser, y), (target, y)])
             if layer != METAL3:
                 core.stack(riser, y, *sorted((layer, METAL3), key=METALS.index))
             ends.append(y)
         runs.append(ends[-1])
-        core.wire(METAL3, [(riser, min(ends)), (riser, max(ends))], WIRE)
+        core.wire(METAL3, [(riser, min(ends)), (riser, max(ends))])
 
     # VIN shield over the crossing and the risers, tied to vref's VIN rail
     low, high = min(runs) - 0.6, max(runs) + 0.6
@@ -897,7 +956,7 @@ def draw_png(cell, path):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    layers = [(NWELL, "#f2e6a0"), (ACTIV, "#3c9a3c"), (GATPOLY, "#c83232"), ((128, 0), "#c8327d"),
+    layers = [(NWELL, "#f2e6a0"), (ACTIV, "#3c9a3c"), (GATPOLY, "#c83232"), (POLYRES, "#c8327d"),
               (METAL1, "#3250c8"), (METAL2, "#8c50c8"), (METAL3, "#e68c1e"), (METAL4, "#1eaaaa"),
               (METAL5, "#7d7d7d"), (TOPMETAL1, "#a0703c")]
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -916,139 +975,33 @@ def draw_png(cell, path):
 
 
 # ------------------------------------------------------------------------------
-# Rows and strips for vref and erramp
-# ------------------------------------------------------------------------------
-
-class RowDrawing(Drawing):
-    """Drawing with abutted device rows, strip vias, dummies and rhigh segments."""
-
-    NSD      = (7, 0)
-    EXTBLOCK = (111, 0)
-    POLYRES  = (128, 0)
-
-    TRACK    = 0.3     # Metal2 to Metal4 signal width
-    RAIL     = 1.2     # VSS rail height
-    SHARED   = 0.3     # contact column that abutted devices share
-    RT_PITCH = 3.40    # rhigh segment pitch, the strips at one pitch across the row
-    RT_BODY  = 3.22    # rhigh body width with b=4
-
-    @staticmethod
-    def unique(shapes):
-        return sorted(set(shapes), key=lambda box: (box[0], box[1]))
-
-    @staticmethod
-    def centre(box):
-        return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-
-    def connect(self, layer, points):
-        self.wire(layer, points, self.TRACK)
-
-    def abutted(self, kind, x, y, sizes):
-        """Devices in one diffusion, each sharing a strip with the next; returns them and the strips."""
-        devices = []
-        for params in sizes:
-            device = self.place(kind, x, y, **params)
-            devices.append(device)
-            x += device.active[2] - device.active[0] - self.SHARED
-        strips = [self.unique(devices[0].strips)[0]] + [self.unique(device.strips)[-1] for device in devices]
-        return devices, strips
-
-    def stack(self, x, y, bottom, top):
-        """Via stack whose inner pads are long enough for the metals' minimum area."""
-        self.via(x, y, bottom, top)
-        for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
-            self.rect(metal, x - 0.145, y - 0.3, x + 0.145, y + 0.3)
-
-    def strip_via(self, strip, y=None, top=METAL2):
-        """Via stack on a source or drain strip, with a Metal1 pad wide enough for M1.d."""
-        x, middle = self.centre(strip)
-        y = middle if y is None else y
-        self.stack(x, y, METAL1, top)
-        self.rect(METAL1, x - 0.2, y - 0.145, x + 0.2, y + 0.145)
-        return x, y
-
-    def widen(self, strip):
-        """Metal1 over the gates' edges, for a shared strip without a via."""
-        x, _ = self.centre(strip)
-        self.rect(METAL1, x - 0.2, strip[1], x + 0.2, strip[3])
-
-    def tie_dummy(self, device):
-        """Gate strap of a dummy above its active area, joined on Metal1 to both strips."""
-        bar = self.gate_strap(device, "top")
-        left, right = self.unique(device.strips)
-        self.rect(METAL1, left[0], device.active[3] - 0.1, bar[0] + 0.3, bar[3])
-        self.rect(METAL1, bar[2] - 0.3, device.active[3] - 0.1, right[2], bar[3])
-        return bar
-
-    def thick_well(self, x0, y0, x1, y1):
-        self.rect(NWELL, x0, y0, x1, y1)
-        self.rect(THICKOX, x0, y0, x1, y1)
-
-    def rhigh_segment(self, x, y, mirrored, dummy=False):
-        """rhigh segment with its body's left edge at x; returns its lower and upper heads."""
-        cell = self.kit.cell("rhigh", w="0.5u", l="20.7u", b="4")
-        if dummy:
-            cell = self.dummy_rhigh(cell)
-        origin, rotation = ((x + self.RT_BODY, y), 3.141592653589793) if mirrored else ((x, y), 0)
-        reference = gdstk.Reference(cell, origin, rotation=rotation, x_reflection=mirrored)
-        self.cell.add(reference)
-        heads = sorted(self.unique(Device(reference).strips), key=lambda box: box[1])
-        return heads[0], heads[-1]
-
-    def dummy_rhigh(self, cell):
-        """The segment with its body on GatPoly instead of PolyRes.
-
-        The masks are the same, but Magic reads the body as poly wire. A shorted rhigh
-        comes out of Magic with an undefined width, which the sign-off refuses.
-        """
-        name = cell.name + "_dummy"
-        if name not in self.kit.cells:
-            copy = cell.copy(name, deep_copy=True)
-            for polygon in copy.polygons:
-                if (polygon.layer, polygon.datatype) == self.POLYRES:
-                    polygon.layer, polygon.datatype = GATPOLY
-            self.kit.cells[name] = copy
-        return self.kit.cells[name]
-
-
-# ------------------------------------------------------------------------------
 # vref
 # ------------------------------------------------------------------------------
 
 @drawer("vref")
 def draw_vref(library, kit):
-    d = RowDrawing(library, kit, "vref")
-    track = d.TRACK
-    edge = track / 2
+    d = Drawing(library, kit, "vref")
+    edge = TRACK / 2
 
     # R_T row
-    # Segment 1 (VREF) is at the right end and segment 36 (ctat) at the left. Every
-    # other segment is mirrored, so that neighbours meet head to head.
+    # Segment 1 (VREF) is at the right end and segment 36 (ctat) at the left.
     rt_x, rt_y = 1.2, 2.4
     count = 38
-    segments = [d.rhigh_segment(rt_x + position * d.RT_PITCH, rt_y, position % 2 == 1, position in (0, count - 1))
-                for position in range(count)]
-    width = rt_x + (count - 1) * d.RT_PITCH + d.RT_BODY + 1.2
-    for position in range(1, count - 2):
-        end = 0 if position % 2 == 1 else 1
-        left, right = segments[position][end], segments[position + 1][end]
-        d.rect(METAL1, left[0], left[1], right[2], right[3])
-
-    # The segments' implants leave notches between heads, so one block covers the row.
-    for layer in (PSD, d.NSD, d.EXTBLOCK):
-        d.rect(layer, rt_x - 0.18, rt_y - 0.61, rt_x + (count - 1) * d.RT_PITCH + 3.4, rt_y + 22.45)
+    segments = d.rhigh_row(rt_x, rt_y, count, 1, dummies=(0, count - 1))
+    d.series(segments, 1, count - 2, 0)
+    width = rt_x + (count - 1) * RHIGH_PITCH + RHIGH_BODY + 1.2
 
     # VSS rail and dummy segments
-    rail_y = d.RAIL / 2
+    rail_y = RAIL / 2
     d.substrate_tap(0.3, 0.25, width - 0.3, 0.95)
-    d.rect(METAL1, 0, 0, width, d.RAIL)
+    d.rect(METAL1, 0, 0, width, RAIL)
     for position in (0, count - 1):
         lower, upper = segments[position]
         d.rect(METAL1, lower[0], rail_y, lower[2], lower[3])
         x, y = d.strip_via(upper)
-        d.connect(METAL2, [(x, y), (x, rail_y)])
+        d.wire(METAL2, [(x, y), (x, rail_y)])
         d.via(x, rail_y, METAL1, METAL2)
-    vss_x, vss_head_y = d.centre(segments[-1][1])
+    vss_x, vss_head_y = centre(segments[-1][1])
 
     # Channel between R_T and the copy row
     ctat_y, pdi_y, pc_y = 25.6, 26.3, 27.0
@@ -1061,9 +1014,9 @@ def draw_vref(library, kit):
     for device in devices[1:5]:
         pg_bar = d.gate_strap(device, "bottom")
     d.rect(METAL1, 0, pg_bar[1], pg_bar[2], pg_bar[3])
-    pg_y = d.centre(pg_bar)[1]
+    pg_y = centre_y(pg_bar)
     d.via(0.4, pg_y, METAL1, METAL2)
-    d.connect(METAL2, [(edge, pg_y), (0.4, pg_y)])
+    d.wire(METAL2, [(edge, pg_y), (0.4, pg_y)])
 
     row_top = devices[0].active[3]
     vin_y0 = row_top + 0.44
@@ -1073,13 +1026,13 @@ def draw_vref(library, kit):
 
     cascode = d.place("pmosHV", 65.0, row_y, w="2u", l="2u", ng="1")
     pc_bar = d.gate_strap(cascode, "bottom")
-    source, drain = d.unique(cascode.strips)
+    source, drain = cascode.strips
     x0, y = d.strip_via(strips[3])
     x1, _ = d.strip_via(source)
-    d.connect(METAL2, [(x0, y), (x1, y)])
-    x, y = d.centre(pc_bar)
+    d.wire(METAL2, [(x0, y), (x1, y)])
+    x, y = centre(pc_bar)
     d.via(x, y, METAL1, METAL2)
-    d.connect(METAL2, [(x, y), (x, pc_y), (edge, pc_y)])
+    d.wire(METAL2, [(x, y), (x, pc_y), (edge, pc_y)])
     cascode_drain = drain
 
     # VIN rail, n-well tie and well
@@ -1091,19 +1044,19 @@ def draw_vref(library, kit):
 
     # Power-down switch and its substrate tie
     switch = d.place("nmosHV", 74.0, 28.5, w="1u", l="0.5u", ng="1")
-    source, switch_drain = d.unique(switch.strips)
+    source, switch_drain = switch.strips
     d.substrate_tap(72.4, switch.active[1], 72.9, switch.active[3])
     d.rect(METAL1, 72.4, switch.active[1], source[2], switch.active[3])
-    x, y = d.centre(d.gate_strap(switch, "bottom"))
+    x, y = centre(d.gate_strap(switch, "bottom"))
     d.via(x, y, METAL1, METAL2)
-    d.connect(METAL2, [(x, y), (x, pdi_y), (edge, pdi_y)])
+    d.wire(METAL2, [(x, y), (x, pdi_y), (edge, pdi_y)])
     vss_y = 30.9
     x, y = d.strip_via(source, source[3] - 0.2)
-    d.connect(METAL2, [(x, y), (x, vss_y), (vss_x, vss_y), (vss_x, vss_head_y)])
+    d.wire(METAL2, [(x, y), (x, vss_y), (vss_x, vss_y), (vss_x, vss_head_y)])
 
     # CTAT diode in its own well on ctat
     diode = d.place("pmos", 120.0, 26.5, w="4.1u", l="1u", ng="1")
-    source, drain = d.unique(diode.strips)
+    source, drain = diode.strips
     bar = d.gate_strap(diode, "bottom")
     d.rect(METAL1, bar[2] - 0.14, bar[1], drain[2], diode.active[1] + 0.3)
     tie = (diode.active[0] - 0.9, diode.active[1], diode.active[0] - 0.4, diode.active[3])
@@ -1111,19 +1064,19 @@ def draw_vref(library, kit):
     d.rect(METAL1, tie[0], tie[1], source[2], tie[3])
     d.rect(NWELL, tie[0] - 0.3, diode.active[1] - 0.4, diode.active[2] + 0.4, diode.active[3] + 0.4)
     x, y = d.strip_via(drain, drain[3] - 0.2)
-    d.connect(METAL2, [(x, y), (x, vss_y)])
+    d.wire(METAL2, [(x, y), (x, vss_y)])
     x, y = d.strip_via(tie, tie[1] + 0.5)
     head_x, head_y = d.strip_via(segments[1][1])
-    d.connect(METAL2, [(x, y), (x, ctat_y), (head_x, ctat_y), (head_x, head_y)])
+    d.wire(METAL2, [(x, y), (x, ctat_y), (head_x, ctat_y), (head_x, head_y)])
 
     # VREF
     vref_y = 30.2
     x0, y0 = d.strip_via(cascode_drain, top=METAL3)
     x1, y1 = d.strip_via(switch_drain, top=METAL3)
     x2, y2 = d.strip_via(segments[-2][1], top=METAL3)
-    d.connect(METAL3, [(x0, y0), (x0, vref_y), (width - edge, vref_y)])
-    d.connect(METAL3, [(x1, y1), (x1, vref_y)])
-    d.connect(METAL3, [(x2, y2), (x2, vref_y)])
+    d.wire(METAL3, [(x0, y0), (x0, vref_y), (width - edge, vref_y)])
+    d.wire(METAL3, [(x1, y1), (x1, vref_y)])
+    d.wire(METAL3, [(x2, y2), (x2, vref_y)])
 
     # Filter capacitor over the R_T row
     # The plate is stretched to fit under the copy row; its top plate reaches the
@@ -1135,12 +1088,12 @@ def draw_vref(library, kit):
     tap_y = 27.0
     d.rect(TOPMETAL1, x2 - TOPMETAL1_WIDTH / 2, plate[3] - 1.0, x2 + TOPMETAL1_WIDTH / 2, tap_y)
     d.stack(x2, tap_y, METAL3, TOPMETAL1)
-    for x in (bottom[0] + 5.0, (bottom[0] + bottom[2]) / 2, bottom[2] - 5.0):
+    for x in (bottom[0] + 5.0, centre_x(bottom), bottom[2] - 5.0):
         d.rect(METAL5, x - 1.0, rail_y - 0.3, x + 1.0, bottom[1] + 0.5)
         d.stack(x, rail_y, METAL1, METAL5)
 
     # Ports
-    d.rect(METAL2, 0, ctat_y - track / 2, 1.0, ctat_y + track / 2)
+    d.rect(METAL2, 0, ctat_y - TRACK / 2, 1.0, ctat_y + TRACK / 2)
     d.label(METAL1, "VIN",  0.5, (vin_y0 + vin_y1) / 2)
     d.label(METAL1, "VSS",  0.5, rail_y)
     d.label(METAL2, "PG",   0.1, pg_y)
@@ -1160,12 +1113,11 @@ def load_stack(d, x, y, w, pitch, flip=False):
 
     All four gates share one line and in1 is the diode. The drains of in1 and out1
     and a VSS bus are on the outer side (left, or right when flipped), the two
-    middle nodes on the inner side. Returns in1's and out1's drain strips and the
-    bus's x.
+    middle nodes on the inner side. Returns in1's and out1's drain strips.
     """
     devices = [d.place("nmos", x, y + k * pitch, w=w, l="10u", ng="1") for k in range(6)]
-    outer = [d.unique(device.strips)[1 if flip else 0] for device in devices]
-    inner = [d.unique(device.strips)[0 if flip else 1] for device in devices]
+    outer = [device.strips[1 if flip else 0] for device in devices]
+    inner = [device.strips[0 if flip else 1] for device in devices]
     sign = 1 if flip else -1
 
     # gates
@@ -1177,63 +1129,65 @@ def load_stack(d, x, y, w, pitch, flip=False):
         d.rect(METAL1, bars[4][2] - 0.3, top, outer[4][2], bars[4][3])
     else:
         d.rect(METAL1, outer[4][0], top, bars[4][0] + 0.3, bars[4][3])
-    line_x = d.centre(bars[1])[0]
+    line_x = centre_x(bars[1])
     for k in range(1, 5):
-        d.via(line_x, d.centre(bars[k])[1], METAL1, METAL2)
-    d.connect(METAL2, [(line_x, d.centre(bars[1])[1]), (line_x, d.centre(bars[4])[1])])
+        d.via(line_x, centre_y(bars[k]), METAL1, METAL2)
+    d.wire(METAL2, [(line_x, centre_y(bars[1])), (line_x, centre_y(bars[4]))])
 
     # middle nodes
     x2, y2 = d.strip_via(inner[2])
     x3, y3 = d.strip_via(inner[3])
-    d.connect(METAL2, [(x2, y2), (x3, y3)])
+    d.wire(METAL2, [(x2, y2), (x3, y3)])
     x1, y1 = d.strip_via(inner[1])
     x4, y4 = d.strip_via(inner[4])
     jog = x1 - sign * 1.0
-    d.connect(METAL2, [(x1, y1), (jog, y1), (jog, y4), (x4, y4)])
+    d.wire(METAL2, [(x1, y1), (jog, y1), (jog, y4), (x4, y4)])
 
     # VSS bus
-    bus_x = d.centre(outer[0])[0] + sign * 1.6
+    bus_x = centre_x(outer[0]) + sign * 1.6
     for k in (0, 1, 2, 5):
         xs, ys = d.strip_via(outer[k])
-        d.connect(METAL2, [(xs, ys), (bus_x, ys)])
-    d.connect(METAL2, [(bus_x, d.RAIL / 2), (bus_x, d.centre(outer[5])[1])])
-    d.via(bus_x, d.RAIL / 2, METAL1, METAL2)
+        d.wire(METAL2, [(xs, ys), (bus_x, ys)])
+    d.wire(METAL2, [(bus_x, RAIL / 2), (bus_x, centre_y(outer[5]))])
+    d.via(bus_x, RAIL / 2, METAL1, METAL2)
     return outer[4], outer[3]
+
+
+def to_track(d, x, y, track_y):
+    """Metal3 from (x, y) to a Metal2 track at track_y."""
+    d.wire(METAL3, [(x, y), (x, track_y)])
+    d.via(x, track_y, METAL2, METAL3)
 
 
 @drawer("erramp")
 def draw_erramp(library, kit):
-    d = RowDrawing(library, kit, "erramp")
-    track = d.TRACK
-    edge = track / 2
+    d = Drawing(library, kit, "erramp")
+    edge = TRACK / 2
     width = 30.2
 
     # Channel tracks between the NMOS and PMOS halves
     drive_y, mirror_y, pdi_y = 14.0, 14.7, 15.4
 
     # VSS rail
-    rail_y = d.RAIL / 2
+    rail_y = RAIL / 2
     d.substrate_tap(0.3, 0.25, width - 0.3, 0.95)
-    d.rect(METAL1, 0, 0, width, d.RAIL)
+    d.rect(METAL1, 0, 0, width, RAIL)
 
     # Mirror load
     mirror_drain, output_drain = load_stack(d, 2.5, 2.2, "1u", 1.9)
     x, y = d.strip_via(mirror_drain, top=METAL3)
-    d.connect(METAL3, [(x, y), (x, mirror_y)])
-    d.via(x, mirror_y, METAL2, METAL3)
+    to_track(d, x, y, mirror_y)
     mirror_x = x
     x, y = d.strip_via(output_drain)
     drive_x = x - 0.75
-    d.connect(METAL2, [(x, y), (drive_x, y)])
+    d.wire(METAL2, [(x, y), (drive_x, y)])
     d.stack(drive_x, y, METAL2, METAL3)
-    d.connect(METAL3, [(drive_x, y), (drive_x, drive_y)])
-    d.via(drive_x, drive_y, METAL2, METAL3)
+    to_track(d, drive_x, y, drive_y)
 
     # Output diode and driver
     diode_drain, driver_drain = load_stack(d, 15.8, 2.2, "0.3u", 1.2, flip=True)
     x, y = d.strip_via(diode_drain, top=METAL3)
-    d.connect(METAL3, [(x, y), (x, drive_y)])
-    d.via(x, drive_y, METAL2, METAL3)
+    to_track(d, x, y, drive_y)
     driver_top = d.strip_via(driver_drain)
 
     # Driver cascodes and power-down switch
@@ -1241,40 +1195,37 @@ def draw_erramp(library, kit):
     driver_x, driver_y = 17.5, 17.6
     tie = (driver_x, driver_y - 1.4, driver_x + 6.3, driver_y - 0.9)
     d.substrate_tap(*tie)
-    x, y = 20.0, d.centre(tie)[1]
+    x, y = 20.0, centre_y(tie)
     d.stack(x, y, METAL1, METAL3)
-    d.connect(METAL3, [(x, y), (x, rail_y)])
+    d.wire(METAL3, [(x, y), (x, rail_y)])
     d.stack(x, rail_y, METAL1, METAL3)
     d.rect(THICKOX, driver_x - 0.55, driver_y - 0.55, driver_x + 6.8, driver_y + 10.55)
 
     cascodes, strips = d.abutted("nmosHV", driver_x, driver_y, [dict(w="10u", l="1u", ng="1")] * 2)
-    bars = [d.gate_strap(device, "top") for device in cascodes]
-    d.rect(METAL1, bars[0][0], bars[0][1], bars[1][2], bars[1][3])
-    x, y = d.centre(strips[1])[0], 20.0
+    bars = d.gate_line(cascodes)
+    x, y = centre_x(strips[1]), 20.0
     d.stack(x, y, METAL1, METAL3)
     jog = driver_top[0] + 0.7
-    d.connect(METAL2, [driver_top, (jog, driver_top[1])])
+    d.wire(METAL2, [driver_top, (jog, driver_top[1])])
     d.stack(jog, driver_top[1], METAL2, METAL3)
-    d.connect(METAL3, [(jog, driver_top[1]), (jog, y), (x, y)])
+    d.wire(METAL3, [(jog, driver_top[1]), (jog, y), (x, y)])
     gate_x, gate_y = width - 1.0, driver_y + 8.0
     for strip in (strips[0], strips[2]):
         d.strip_via(strip, gate_y)
-    d.connect(METAL2, [(d.centre(strips[0])[0], gate_y), (width - edge, gate_y)])
-    ncas_x, ncas_y = d.centre(bars[1])
+    d.wire(METAL2, [(centre_x(strips[0]), gate_y), (width - edge, gate_y)])
+    ncas_x, ncas_y = centre(bars[1])
     d.via(ncas_x, ncas_y, METAL1, METAL2)
-    d.connect(METAL2, [(ncas_x, ncas_y), (width - edge, ncas_y)])
+    d.wire(METAL2, [(ncas_x, ncas_y), (width - edge, ncas_y)])
 
     switch = d.place("nmosHV", driver_x + 4.56, driver_y, w="0.3u", l="1u", ng="1")
-    source, drain = d.unique(switch.strips)
+    source, drain = switch.strips
     d.rect(METAL1, source[0], tie[1], source[2], source[3])
     x, y = d.strip_via(drain, top=METAL3)
-    d.connect(METAL3, [(x, y), (x, drive_y)])
-    d.via(x, drive_y, METAL2, METAL3)
-    x, y = d.centre(d.gate_strap(switch, "top"))
+    to_track(d, x, y, drive_y)
+    x, y = centre(d.gate_strap(switch, "top"))
     d.stack(x, y, METAL1, METAL3)
-    d.connect(METAL3, [(x, y), (x, pdi_y)])
-    d.via(x, pdi_y, METAL2, METAL3)
-    d.connect(METAL2, [(edge, pdi_y), (x, pdi_y)])
+    to_track(d, x, y, pdi_y)
+    d.wire(METAL2, [(edge, pdi_y), (x, pdi_y)])
 
     # Input pair in the TAIL well
     # ABBA with the tail on the two shared strips (pair_ref, TAIL, pair_fb, TAIL,
@@ -1284,100 +1235,96 @@ def draw_erramp(library, kit):
     dummies = [d.place("pmosHV", x, pair_y, w="9u", l="1u", ng="1") for x in (chain_x - 2.18, chain_x + 6.32)]
     for dummy in dummies:
         d.tie_dummy(dummy)
-    d.rect(PSD, dummies[0].active[0] - 0.18, pair_y - 0.4, dummies[1].active[2] + 0.18, pair_y + 9.4)
-    vref_bar = [d.gate_strap(pair[k], "top") for k in (0, 3)]
-    d.rect(METAL1, vref_bar[0][0], vref_bar[0][1], vref_bar[1][2], vref_bar[1][3])
-    fb_bar = [d.gate_strap(pair[k], "bottom") for k in (1, 2)]
-    d.rect(METAL1, fb_bar[0][0], fb_bar[0][1], fb_bar[1][2], fb_bar[1][3])
+    d.implant_fill(pair + dummies)
+    vref_bar = d.gate_line([pair[0], pair[3]])
+    fb_bar = d.gate_line([pair[1], pair[2]], "bottom")
 
     tail_y = pair_y + 7.5
-    left_tie = d.unique(dummies[0].strips)[1]
-    right_tie = d.unique(dummies[1].strips)[0]
+    left_tie = dummies[0].strips[1]
+    right_tie = dummies[1].strips[0]
     for strip in (left_tie, strips[1], strips[3], right_tie):
         d.strip_via(strip, tail_y)
-    d.connect(METAL2, [(edge, tail_y), (d.centre(right_tie)[0], tail_y)])
+    d.wire(METAL2, [(edge, tail_y), (centre_x(right_tie), tail_y)])
     ref_y = pair_y + 1.5
     ref_x, _ = d.strip_via(strips[0], ref_y, top=METAL3)
     x, _ = d.strip_via(strips[4], ref_y)
-    d.connect(METAL2, [(ref_x, ref_y), (x, ref_y)])
+    d.wire(METAL2, [(ref_x, ref_y), (x, ref_y)])
     fb_x, fb_y = d.strip_via(strips[2], pair_y + 3.0, top=METAL3)
 
     # Pair cascodes, gates on VSS
     cas_ref = d.place("pmosHV", chain_x, cascode_y, w="4u", l="1u", ng="1")
     cas_fb = d.place("pmosHV", chain_x + 2.76, cascode_y, w="4u", l="1u", ng="1")
-    bars = [d.gate_strap(device, "bottom") for device in (cas_ref, cas_fb)]
-    d.rect(METAL1, bars[0][0], bars[0][1], bars[1][2], bars[1][3])
-    x, y = (bars[0][2] + bars[1][0]) / 2, d.centre(bars[0])[1]
+    bars = d.gate_line([cas_ref, cas_fb], "bottom")
+    x, y = (bars[0][2] + bars[1][0]) / 2, centre_y(bars[0])
     d.stack(x, y, METAL1, METAL3)
-    d.connect(METAL3, [(x, y), (x, rail_y)])
+    d.wire(METAL3, [(x, y), (x, rail_y)])
     d.stack(x, rail_y, METAL1, METAL3)
     for device, top_x, top_y, net_y in ((cas_ref, ref_x, ref_y, mirror_y), (cas_fb, fb_x, fb_y, drive_y)):
-        source, drain = d.unique(device.strips)
+        source, drain = device.strips
         x, y = d.strip_via(source, top=METAL3)
-        d.connect(METAL3, [(top_x, top_y), (x, y)])
+        d.wire(METAL3, [(top_x, top_y), (x, y)])
         x, y = d.strip_via(drain, top=METAL3)
-        d.connect(METAL3, [(x, y), (x, net_y)])
-        d.via(x, net_y, METAL2, METAL3)
+        to_track(d, x, y, net_y)
         if device is cas_ref:
-            d.connect(METAL2, [(mirror_x, mirror_y), (x, mirror_y)])
+            d.wire(METAL2, [(mirror_x, mirror_y), (x, mirror_y)])
 
     # TAIL tie and well
     tie_y0 = vref_bar[0][3] + 0.75
     tie = (chain_x - 2.18, tie_y0, chain_x + 8.0, tie_y0 + 0.6)
     d.well_tap(*tie)
-    x, _ = d.centre(right_tie)
-    d.via(x, d.centre(tie)[1], METAL1, METAL2)
-    d.connect(METAL2, [(x, d.centre(tie)[1]), (x, tail_y)])
+    x, _ = centre(right_tie)
+    d.via(x, centre_y(tie), METAL1, METAL2)
+    d.wire(METAL2, [(x, centre_y(tie)), (x, tail_y)])
     d.thick_well(tie[0] - 0.92, cascode_y - 1.0, tie[2] + 0.92, tie[3] + 0.65)
 
     # VREF and FB
-    x, vref_y = d.centre(vref_bar[0])
+    x, vref_y = centre(vref_bar[0])
     d.via(x, vref_y, METAL1, METAL2)
-    d.connect(METAL2, [(edge, vref_y), (x, vref_y)])
-    x, fb_y = d.centre(fb_bar[0])
+    d.wire(METAL2, [(edge, vref_y), (x, vref_y)])
+    x, fb_y = centre(fb_bar[0])
     d.via(x, fb_y, METAL1, METAL2)
-    d.connect(METAL2, [(edge, fb_y), (x, fb_y)])
+    d.wire(METAL2, [(edge, fb_y), (x, fb_y)])
 
     # Pedestal and bleed copies in the VIN well
     # Both chains run VIN, unit copy, cascode, output from left to right.
     copy_x, copy_y = 15.5, 31.2
     chains = []
+    copies = []
     for row in range(2):
         devices, strips = d.abutted("pmosHV", copy_x, copy_y + row * 1.6,
                                     [dict(w="0.5u", l="10u", ng="1"), dict(w="0.5u", l="2u", ng="1")])
         chains.append((strips, [d.gate_strap(device, "bottom") for device in devices]))
         d.widen(strips[1])
+        copies += devices
     (ped, ped_bars), (bleed, bleed_bars) = chains
-    d.rect(PSD, copy_x - 0.18, copy_y - 0.4, bleed[2][2] + 0.25, copy_y + 1.6 + 0.9)
+    d.implant_fill(copies)
     vin_y0 = bleed[0][3] + 0.2
     vin_y1 = vin_y0 + 1.8
 
     gate_tracks = []
     for column in range(2):
-        x, y0 = d.centre(ped_bars[column])
-        y1 = d.centre(bleed_bars[column])[1]
+        x, y0 = centre(ped_bars[column])
+        y1 = centre_y(bleed_bars[column])
         d.via(x, y0, METAL1, METAL2)
         d.via(x, y1, METAL1, METAL2)
-        d.connect(METAL2, [(x, y0), (x, y1)])
+        d.wire(METAL2, [(x, y0), (x, y1)])
         track_y = y0 if column == 0 else y1
         d.stack(x, track_y, METAL2, METAL4)
-        d.connect(METAL4, [(edge, track_y), (x, track_y)])
+        d.wire(METAL4, [(edge, track_y), (x, track_y)])
         gate_tracks.append(track_y)
     pg_y, pc_y = gate_tracks
 
     x, y0 = d.strip_via(ped[0])
     d.strip_via(bleed[0])
-    d.connect(METAL2, [(x, y0), (x, (vin_y0 + vin_y1) / 2)])
+    d.wire(METAL2, [(x, y0), (x, (vin_y0 + vin_y1) / 2)])
     d.via(x, (vin_y0 + vin_y1) / 2, METAL1, METAL2)
     x, y = d.strip_via(ped[2], top=METAL3)
-    d.connect(METAL3, [(x, y), (x, drive_y)])
-    d.via(x, drive_y, METAL2, METAL3)
-    d.connect(METAL2, [(drive_x, drive_y), (x, drive_y)])
+    to_track(d, x, y, drive_y)
+    d.wire(METAL2, [(drive_x, drive_y), (x, drive_y)])
     x, y = d.strip_via(bleed[2])
-    d.connect(METAL2, [(x, y), (gate_x, y)])
+    d.wire(METAL2, [(x, y), (gate_x, y)])
     d.stack(gate_x, y, METAL2, METAL3)
-    d.connect(METAL3, [(gate_x, y), (gate_x, gate_y)])
-    d.via(gate_x, gate_y, METAL2, METAL3)
+    to_track(d, gate_x, y, gate_y)
 
     # VIN rail, tie and well
     d.rect(METAL1, 0, vin_y0, width, vin_y1)
@@ -1387,7 +1334,7 @@ def draw_erramp(library, kit):
 
     # Ports
     pdb_y = 16.1
-    d.rect(METAL2, 0, pdb_y - track / 2, 1.0, pdb_y + track / 2)
+    d.rect(METAL2, 0, pdb_y - TRACK / 2, 1.0, pdb_y + TRACK / 2)
     d.label(METAL1, "VIN",  0.5, (vin_y0 + vin_y1) / 2)
     d.label(METAL1, "VSS",  0.5, rail_y)
     d.label(METAL4, "PG",   0.1, pg_y)
