@@ -1,6 +1,6 @@
-keireg whole regulator, charge, load and power-down cycle
+keireg whole regulator, charge, load, power-down and supply-step cycle
 * ------------------------------------------------------------------------------
-* function.sp  cold start from a storage capacitor, load steps, PD cycle
+* function.sp  cold start, load steps, PD cycle and VIN steps
 * ------------------------------------------------------------------------------
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -8,13 +8,13 @@ keireg whole regulator, charge, load and power-down cycle
 
 .param esr=0.1
 
-* harvester charging the storage capacitor from empty
-Vsource source 0 PWL(0 0 10u {vdd})
-Rsource source VIN 100
+* storage capacitor, charged from empty, then stepped between 1.5 and 3.3 V
+Vsource source 0 PWL(@SUPPLY@)
+Rsource source VIN 1
 Cstore  VIN 0 1u
 
-* power-down pulse from 18 to 20 ms
-Vpd     pdsource 0 PWL(0 0 18m 0 18.0001m {vdd} 20m {vdd} 20.0001m 0)
+* power-down pulse
+Vpd     pdsource 0 PWL(@PD@)
 Rpd     pdsource PD 1k
 
 * trimmed code, tied to the rails
@@ -22,16 +22,17 @@ Rtrim2  @TIE2@ TRIM2 10k
 Rtrim1  @TIE1@ TRIM1 10k
 Rtrim0  @TIE0@ TRIM0 10k
 
-* load 1 uA, 20 uA from 8 to 13 ms, with 1 us edges
+* load level in uA with 1 us edges, folding back below 0.15 V
+Vlevel  loadlevel 0 PWL(@LOAD@)
 Bload   VOUT 0 I=v(loadlevel)*1e-6/(1+exp(-(v(VOUT)-0.15)/0.02))
-Vlevel  loadlevel 0 PWL(0 1 8m 1 8.001m 20 13m 20 13.001m 1)
 Cout    VOUT esrnode 100n
 Resr    esrnode 0 {esr}
 
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 2u 28m uic
+save v(VOUT) v(VIN)
+tran 2u @STOP@ uic
 @MEASURES@
 .endc
 .end

@@ -17,11 +17,13 @@ Xn8g      d8         ngate     rtop       VSS   sg13_hv_nmos w=8u   l=4u   ad=2.
 Xn8h      d8         ngate     rtop       VSS   sg13_hv_nmos w=8u   l=4u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
 
 * --- NMOS cascodes ------------------------------------------------------------
-Xnc1      ngate      ncasc     d1         VSS   sg13_hv_nmos w=4u   l=1u   ad=1.36p  as=1.36p  pd=8.68u ps=8.68u   $ gm/ID 29, holds d1 near 0.13 V
-Xnc8a     PG         ncasc     d8         VSS   sg13_hv_nmos w=8u   l=1u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u   $ 8x of Xnc1, equal Vds on both halves
-Xnc8b     PG         ncasc     d8         VSS   sg13_hv_nmos w=8u   l=1u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
-Xnc8c     PG         ncasc     d8         VSS   sg13_hv_nmos w=8u   l=1u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
-Xnc8d     PG         ncasc     d8         VSS   sg13_hv_nmos w=8u   l=1u   ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
+* Small, because Xnc8's drain and overlap capacitance is most of PG's capacitance
+* to ground, which turns a VIN edge into a spike in every copy of I_P.
+Xnc1      ngate      ncasc     d1         VSS   sg13_hv_nmos w=1u   l=1u   ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ holds d1 near 0.13 V
+Xnc8a     PG         ncasc     d8         VSS   sg13_hv_nmos w=2u   l=1u   ad=0.68p  as=0.68p  pd=4.68u ps=4.68u   $ 8x of Xnc1, equal Vds on both halves
+Xnc8b     PG         ncasc     d8         VSS   sg13_hv_nmos w=2u   l=1u   ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+Xnc8c     PG         ncasc     d8         VSS   sg13_hv_nmos w=2u   l=1u   ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+Xnc8d     PG         ncasc     d8         VSS   sg13_hv_nmos w=2u   l=1u   ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 
 * --- PMOS mirror --------------------------------------------------------------
 Xp1       mir1       PG        VIN        VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u   $ unit copy, gm/ID 16
