@@ -25,9 +25,8 @@ Resr    esrnode 0 0.1
 
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
-* PTAT monitor, a unit copy of the mirror on its own supply
-Vmonsup monitorsupply 0 PWL(0 0 100m {vdd})
-Xmon    monitor xdut.pg monitorsupply monitorsupply sg13_hv_pmos w=2u l=10u
+* PTAT monitor, a unit copy of the mirror with source and bulk on VIN
+Xmon    monitor xdut.pg VIN VIN sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vmon    monitor 0 0
 
 .control

@@ -32,11 +32,11 @@ PHASES = [
 JUDGED = ["cold_start", "heavy", "light", "rewake", "low_supply", "steps_no_load", "steps_heavy"]
 
 
-def schedule(vdd):
+def schedule(vdd, phases=PHASES):
     """PWL point lists of supply, PD and load, and the end time of each phase."""
-    supply, pd, load, ends = [(0.0, 0.0), (10e-6, vdd)], [(0.0, 0.0)], [(0.0, PHASES[0][2])], {}
-    time, level, pd_level, load_level = 0.0, vdd, 0.0, PHASES[0][2]
-    for name, length, current, down, vin in PHASES:
+    supply, pd, load, ends = [(0.0, 0.0), (10e-6, vdd)], [(0.0, 0.0)], [(0.0, phases[0][2])], {}
+    time, level, pd_level, load_level = 0.0, vdd, 0.0, phases[0][2]
+    for name, length, current, down, vin in phases:
         if current != load_level:
             load += [(time, load_level), (time + EDGE, current)]
             load_level = current
