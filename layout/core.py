@@ -448,8 +448,11 @@ STACK_PITCH = 1.1     # long single gates, one above the other
 RP_Y        = 2.4
 RP_X        = PTAT_WIDTH - 1.2 - 9 * RHIGH_PITCH - RHIGH_BODY   # left edge of the row, dummies included
 
-# Metal4 bus heights
-BUS = {"ngate": 20.6, "ncasc": 21.4, "PG": 22.2, "PC": 23.0, "arm_n": 23.8, "kick_s": 24.6, "PDI": 25.4}
+# Metal4 bus heights. PG runs between a VIN shield and PC, and ngate and ncasc
+# stay two empty tracks below the shield.
+BUS = {"ngate": 18.2, "ncasc": 19.0, "VIN": 21.4, "PG": 22.2, "PC": 23.0, "arm_n": 23.8, "kick_s": 24.6,
+       "PDI": 25.4}
+VIN_TIE     = PTAT_WIDTH - 0.8   # the shield's Metal5 riser to the VIN rail
 
 
 def long_stack(d, kind, x, top, count, size, tab_x, first=1):
@@ -597,33 +600,43 @@ def draw_ptat(library, kit):
     # --------------------------------------------------------------------------
     # NMOS cascodes
     # --------------------------------------------------------------------------
-    # Xnc8a to Xnc8d are the four fingers of one device; Xnc1 takes its gate from
-    # Xnc8's strap through poly.
-    xnc8 = d.place("nmosHV", 42.0, rows[2], w="32u", l="1u", ng="4")
-    xnc1 = d.place("nmosHV", 42.0, rows[1], w="4u", l="1u", ng="1")
-    ncasc_bar = d.gate_strap(xnc8, "bottom")
-    gate = xnc1.gates[0]
-    d.rect(GATPOLY, gate[0], xnc1.active[3], gate[2], ncasc_bar[1] + 0.1)
-    buses.drop("ncasc", 45.6, centre_y(ncasc_bar), along="x")
+    # Xnc8a to Xnc8d are the four fingers of one device, right of Xnc1 on one gate
+    # line, just under the buses. PG has the two inner strips, which leave over the
+    # top on Metal1 and climb straight to the PG bus.
+    cascode_row = 17.64
+    xnc1 = d.place("nmosHV", 42.0, cascode_row, w="1u", l="1u", ng="1")
+    xnc8 = d.place("nmosHV", 44.3, cascode_row, w="8u", l="1u", ng="4")
+    ncasc_bar = d.gate_line([xnc1, xnc8], "bottom")[0]
+    x_ncasc = 41.7
+    d.rect(METAL1, x_ncasc - INNER_PAD / 2, ncasc_bar[1], ncasc_bar[0], ncasc_bar[3])
+    buses.drop("ncasc", x_ncasc, centre_y(ncasc_bar), along="x")
 
-    # d8 on the centre row's track, PG on its own
-    d8_y = d8_track_y[2]
+    # d8 across the lower half, from the pair's d8 riser
+    d8_y = cascode_row + 0.26
+    d.wire(METAL3, [(x_d8, d8_ys[-1]), (x_d8, d8_y)])
+    d.via(x_d8, d8_y, METAL2, METAL3)
     for strip in xnc8.strips[0::2]:
         d.via(centre_x(strip), d8_y, METAL1, METAL2)
     d.wire(METAL2, [(x_d8, d8_y), (centre_x(xnc8.strips[-1]), d8_y)])
-    pg_y = rows[2] + 6.0
-    for strip in xnc8.strips[1::2]:
-        d.via(centre_x(strip), pg_y, METAL1, METAL2)
-    x_pg = centre_x(xnc8.strips[3])
-    d.wire(METAL2, [(centre_x(xnc8.strips[1]), pg_y), (x_pg, pg_y)])
 
-    # d1 under the pair's first row, ngate from Xnc1's drain
-    d1_y = rows[1] + 2.0
+    # PG over the top on Metal1, then straight up
+    pg_strips = xnc8.strips[1::2]
+    pg_bar = (pg_strips[0][0], xnc8.active[3] + METAL1_SPACE, pg_strips[-1][2],
+              xnc8.active[3] + METAL1_SPACE + INNER_PAD)
+    d.rect(METAL1, *pg_bar)
+    for strip in pg_strips:
+        d.rect(METAL1, strip[0], strip[1], strip[2], pg_bar[3])
+    x_pg, pg_y = centre_x(xnc8.strips[2]), centre_y(pg_bar)
+    d.stack(x_pg, pg_y, METAL1, METAL3, "x")
+    d.wire(METAL3, [(x_pg, pg_y), (x_pg, BUS["PG"])])
+
+    # d1 above the pair's top unit row, ngate up from Xnc1's drain
+    d1_y = cascode_row + 0.86
     d.wire(METAL3, [(x_d1, rows[2] + 3.0), (x_d1, d1_y)])
     d.via(x_d1, d1_y, METAL2, METAL3)
     d.wire(METAL2, [(x_d1, d1_y), (centre_x(xnc1.strips[0]), d1_y)])
     d.via(centre_x(xnc1.strips[0]), d1_y, METAL1, METAL2)
-    buses.drop("ngate", centre_x(xnc1.strips[1]), rows[1] + 1.36)
+    buses.drop("ngate", centre_x(xnc1.strips[1]), d1_y, along="x")
 
     # --------------------------------------------------------------------------
     # R_P row
@@ -699,8 +712,6 @@ def draw_ptat(library, kit):
     det_c_bar = d.gate_strap(xdet_c, "bottom")
     vin_riser(d, centre_x(xdet.strips[0]), cascode_y + 1.0)
     buses.drop("PG", x_pg, centre_y(det_bar), along="x")
-    d.wire(METAL3, [(x_pg, pg_y), (x_pg, BUS["PG"])])
-    d.via(x_pg, pg_y, METAL2, METAL3)
     buses.drop("PC", centre_x(det_c_bar), centre_y(det_c_bar), along="x")
     buses.drop("arm_n", centre_x(xdet_c.strips[1]), cascode_y + 1.0)
 
@@ -780,7 +791,7 @@ def draw_ptat(library, kit):
         d.via(*tab, METAL1, METAL2)
     x, y = d.strip_via(ncasc_end, along="y")
     d.wire(METAL2, [(x, y), (spine, y)])
-    d.wire(METAL2, [tabs[0], tabs[-1]])
+    d.wire(METAL2, [tabs[0], (spine, BUS["ncasc"])])
     d.stack(spine, BUS["ncasc"], METAL2, METAL4)
     buses.reach("ncasc", spine)
     d.rect(METAL1, 0.3, vss_end[1], vss_end[2], vss_end[3])
@@ -845,7 +856,7 @@ def draw_ptat(library, kit):
     for x0, y0 in ((12.75, 20.5), (41.0, 25.2)):
         d.thick_well(x0, y0, width - 0.5, well_top)
     d.rect(PSD, 41.6, 25.7, 85.3, 31.4)
-    d.rect(THICKOX, 1.1, 1.1, 48.3, 20.5)
+    d.rect(THICKOX, 1.1, 1.1, 50.4, 20.5)
     d.rect(THICKOX, 1.1, 20.5, 12.75, 31.0)
 
     # --------------------------------------------------------------------------
@@ -854,7 +865,12 @@ def draw_ptat(library, kit):
     edge = width - TRACK / 2
     for net in ("PG", "PC", "PDI"):
         buses.reach(net, edge)
+    buses.reach("VIN", buses.span["PG"][0])
+    buses.reach("VIN", VIN_TIE)
     buses.draw()
+    d.via(VIN_TIE, BUS["VIN"], METAL4, METAL5)
+    d.wire(METAL5, [(VIN_TIE, BUS["VIN"]), (VIN_TIE, VIN_Y + 0.9)])
+    d.stack(VIN_TIE, VIN_Y + 0.9, METAL1, METAL5)
     d.wire(METAL4, [(pdb_x, pdb_y), (edge, pdb_y)])
     for net in ("PG", "PC", "PDI"):
         d.label(METAL4, net, width - 0.2, BUS[net])
