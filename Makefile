@@ -4,7 +4,8 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/keireg.toml
-BENCHES := function trim startup line iq pd wakeup loop load psrr
+CONFIGS := signoff/keireg_core.toml signoff/keireg.toml
+BENCHES := function trim linestep startup line iq pd wakeup loop load psrr
 BLOCKS  := ptat_block vref_block erramp_block pass_block
 
 .PHONY: all gmid sim blocks layout test pytest signoff clean
@@ -33,9 +34,11 @@ blocks:
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# what CI runs: the pending list is printed whatever the verdict
-test: pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# what CI runs: every configuration, then the pending list whatever the verdict
+test: pytest layout
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:

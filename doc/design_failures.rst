@@ -72,3 +72,28 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 
 5.3 Initial operating point of the transients
    In a clean run the initial operating point of several transients (the trim search at slow_cold, the PD bench at 70 C) failed, and ngspice's fallback stopped with "timestep too small" before the first time point. Every transient now starts from zero with uic, with the supply charging the input capacitor through its source resistance, as at power-on. A transient that still stops is run once more with a 1 us maximum step.
+
+6 Repairs of the first build
+----------------------------
+
+6.1 VIN steps pumping the output
+   Five VIN step cycles between 1.5 and 3.3 V with 10 us edges raised the no-load output by 53 mV at tt. On each rising edge PG lags VIN by the charge of its capacitance to ground through the 1.75 MOhm diode, every copy of I_P spikes, VREF rises by up to 90 mV, and only the divider discharges the output. A MIM from PG to VIN helps only through the exponential, because the lag during a ramp is set by the ground capacitance alone: in development runs of the step case (schematic, tt) 2 pF brought the pump to 30 mV and 5 pF to 15 mV, and wire loads of 20 fF on PG and 15 fF on PC to ground raised it from 9 to 28 mV. A 2 to 3 pF MIM on VREF halved what remained. With the layout of the PTAT extracted the pump was again 15 to 18 mV (function bench, tt). The drain and overlap capacitance of the PTAT's NMOS cascodes on PG was then found to be most of PG's ground capacitance, and quartering their width brought the pump to 2 to 3 mV at the three corners in the schematic development runs. The circuits now carry all three measures (small cascodes, 4 pF and 1 pF bypass to VIN, 3 pF on VREF), and the drawn PTAT runs PG beside VIN-tied metal.
+
+6.2 Load error, three attempts
+   The load error from 0 to 20 uA was 26.4 mV at tt, because the amplifier supplied I_pass/500 from a tail capped near 22 I_P. The load bench's load_step_mv must be at most 12 mV at the three corners. The attempts were judged with the load bench, or a development copy of it that also prints the pair, sense and limit currents, and the loop bench:
+
+   1. Sense copy 1:15 with 40 limit units, K = 500: 14.6 mV at tt.
+   2. 60 limit units: 11.9 mV at tt and 13.1 mV at slow_cold. The limit units were still not saturated at 20 uA (12 nA each at tt), and their triode drop lowered the sense copy's gate drive, so the sense ratio was about 1:28 and the tail reached only 38 I_P. A wider mirror load (W 1 to 3 um) and a wider input pair (W/L 18 to 36 a side) each gained under 1 mV. A 1:5 sense copy (with K = 750) brought the error to 8.4 mV at tt but dropped the phase margin at 1 uA to -11 deg, because the sense current then carries most of the tail and its positive feedback through the tail multiplies the loop gain.
+   3. K = 750 (a gate diode of fifteen pass units), sense 1:15, 60 limit units: 7.7 mV at tt, 8.5 mV at slow_cold and 5.5 mV at fast_hot, with the worst phase margin 68 deg at fast_hot, no load. K = 1000 gave 8.2 mV at slow_cold but 55 deg at fast_hot, no load, because the gate pole at no load falls with K.
+
+   The third attempt is built. Its wake-up current is K x 62 I_P, up to 0.82 mA at fast_hot, and the wake-up peak stays at the final output.
+
+7 Layout
+--------
+
+7.1 Shorted resistor dummies
+   Magic gives an rhigh segment whose two ends are on one net an undefined width, so LVS and extraction stopped before shorted dummies were dropped. The dummy segments of the R_T row are drawn with a plain poly body, which Magic reads as a VSS wire with the same masks.
+
+7.2 Resistor body node
+   Magic gives an rhigh over bare substrate the node of a nearby well as its body (VIN or PC in the PTAT). A p-well marker over the R_P row makes the bodies extract on VSS, as built and as in the schematic.
+

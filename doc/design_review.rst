@@ -8,7 +8,7 @@ keireg design review
 1 Findings
 ----------
 
-The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by name, rows by their name in the limits file). Every row named here was met in the CI run that the README reports, except model_agreement, whose model is not built.
+The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The first build (all five blocks as transistors, every bench) was then read the same way by a reader who had the specification, the limits and the project, which added R8 to R18. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by name, rows by their name in the limits file). Every row named here was met in the CI run that the README reports, except model_agreement, whose model is not built.
 
 .. list-table::
    :header-rows: 1
@@ -59,3 +59,59 @@ The plan was read for faults by reviewers who had only the specification and the
      - high
      - A PTAT bleed current from VIN into the pass gate, larger than the driver's worst leakage, with an equal pedestal into the lv diode so the OTA itself still supplies only I_pass/K.
      - trim bench at fast_hot, whose evaluation includes no load at VIN 1.5, 1.8 and 3.3 V (row vout_trimmed_max); erramp block bench
+   * - R8
+     - Fast VIN steps pumped VOUT up at no load. With VIN stepped between 1.5 and 3.3 V every 1 ms with 10 us edges, VOUT rose from 1.223 to 1.276 V after five cycles at tt (slow_cold 1.314 to 1.373 V), because PG lagged VIN on each rising edge, every copy of I_P spiked, VREF rose and only the divider discharged the output.
+     - high
+     - PG's capacitance to ground is kept small. The PTAT's NMOS cascodes, whose drain and overlap capacitance was most of it, are a quarter of their former width, PG runs beside VIN-tied metal in the drawn PTAT, and the schematic wire loads of PG and PC are mostly to VIN. PG and PC are bypassed to VIN with 4 pF and 1 pF of MIM in bias, VREF carries a 3 pF MIM filter in vref, and part of arm_n's capacitance goes to VIN so a step cannot re-fire the kick. The attempts are in the design failures, section 6.1.
+     - function bench, whose cycle now holds five VIN step cycles at no load and five at 20 uA, each followed by a judged window (rows function and function_typical); line-step bench (linestep), which prints the peak, the lowest and the settled output and the no-load pump, and fails outside 1.14 to 1.26 V
+   * - R9
+     - The bench's own PTAT monitor put 0.1 pF from PG to AC ground, which cost about 9 dB of supply rejection (31.9 against 41.4 dB at slow_cold), and PG, PC, GATE, PDI and PDB carried no wire load.
+     - medium
+     - Every PTAT monitor has its source and bulk on VIN. PG, PC, GATE, PDI and PDB carry wire loads in the schematics that stay undrawn (bias and pass), and the R8 bypass holds PG and PC to VIN.
+     - psrr bench at the three corners (row psrr_stretch) and one run without a monitor (crossing record)
+   * - R10
+     - The iq bench printed the PTAT current but never failed on a dead core, so a regulator that never starts met ground_current with almost no current.
+     - medium
+     - The iq bench stops with an error, and gives no ground current, when I_P is under 1 nA or VOUT is outside 1.0 to 1.4 V. signoff counts such an error as a failed row in a run but not as a caught fault, so the planted start-up fault (PD buffer input on PD instead of PDB) is aimed at row startup, which reads the PTAT current of a dead core as a value.
+     - iq bench (row ground_current); planted fault pd_buffer_input on row startup
+   * - R11
+     - The load error was 26 to 31 mV from 0 to 20 uA at every corner, because the amplifier had to supply I_pass/500 from a tail capped near 22 I_P.
+     - medium
+     - The gate diode has fifteen pass units in series (K = 750), the sense copy is 1:15 and the limit has 60 units of I_P. Three attempts are recorded in the design failures, section 6.2.
+     - load bench (load_step_mv, at most 12 mV at the three corners); trim rows; loop bench (row phase_margin); wakeup bench (rows wakeup_time and wakeup_peak)
+   * - R12
+     - The shortest benches could not run at the crossings. The loop bench stopped with "timestep too small" at ff, 1.5 V, 70 C with no load, and the ptat block bench stopped at fast_hot.
+     - medium
+     - Every block bench and the loop bench start from zero with uic, settle once and check their own settling, and run at the three corners and at the crossings.
+     - crossing runs (make crossings), recorded in the crossing record
+   * - R13
+     - The function and trim benches averaged the output over 1 ms, so a burst oscillation would have passed.
+     - medium
+     - The function bench judges the lowest and the highest output inside each 1 ms window.
+     - rows function and function_typical
+   * - R14
+     - A supply sag below VOUT drains the output capacitor into VIN through the pass channel (tt, 1 uA, VIN 1.5 to 0.9 V for 1 ms gives VOUT 1.217 to 0.905 V).
+     - low
+     - Open. The sag lies outside the input range of the specification, and reverse blocking is planned after the rest of the specification stands. The datasheet will state it.
+     - none yet (a sag bench is planned)
+   * - R15
+     - benches/regulator_probe.inc rebuilt the top's wiring for the loop and psrr benches, so a change to the top would not reach their figures.
+     - medium
+     - A pytest compares the probe's instances with the top's and fails on any difference other than the FB split.
+     - pytest (tests/test_probe.py)
+   * - R16
+     - The erramp block bench biased the amplifier from a behavioural PTAT and a behavioural sense current.
+     - medium
+     - The block benches drive each block from the real upstream blocks as transistors. Only stimuli and measuring sources are ideal.
+     - erramp, pass, vref and ptat block benches
+   * - R17
+     - A TRIM pin held at 1.2 V with VIN at 3.3 V draws 12 to 14 uA and selects a wrong tap.
+     - medium
+     - Open. The datasheet's recommended operating conditions for PD and TRIM come from a pin bench that is not built yet.
+     - none yet (pin bench and datasheet are planned)
+   * - R18
+     - CI took 19.2 min on 8 cores before any extraction, mostly in the loop bench, which ran its 15 ms settling transient three times per code.
+     - medium
+     - The loop bench settles each code once and reads the loop gain from one voltage injection at FB, where the amplifier's input loads the divider tap too little to move the margin.
+     - CI wall time and CPU time, in the README
+
