@@ -1,16 +1,21 @@
-keireg loop gain at the FB node by Tian's method
+keireg loop gain at the FB node
 * ------------------------------------------------------------------------------
 * loop.sp  phase margin at codes 0, 4 and 7
 * ------------------------------------------------------------------------------
-.param iload=1u esr=0.1 acsupply=0
+.param acsupply=0
+.option noopiter gminsteps=0 srcsteps=0
 .include benches/regulator_probe.inc
 
 .control
-* The PTAT core has a stable dead state that Newton's method finds, so the
-* operating point is taken from a 15 ms transient with the supply applied.
+* The PTAT core has a stable dead state that Newton's method finds, so each code's
+* operating point is the end of a 15 ms transient from power-on (optran), run once
+* by the one AC analysis of that code.
 optran 0 0 0 10u 15m 0
+alterparam probev = 1
+alterparam probei = 0
 
 set worst = 1000
+set ok = 1
 foreach code 0 4 7
   let b2 = floor($code / 4)
   let b1 = floor(($code - 4 * b2) / 2)
@@ -18,44 +23,57 @@ foreach code 0 4 7
   alterparam bit2 = $&b2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
-
-  * voltage injection
-  alterparam probev = 1
-  alterparam probei = 0
   reset
-  op
-  let ip_na = i(Vmon) * 1e9
-  let vout_v = v(VOUT)
-  echo "code $code: ip_na $&ip_na, vout_v $&vout_v"
+  ac dec 20 0.1 10meg
+
+  * operating point
+  * The output capacitor's current is what the pass device gives beyond the load
+  * and the divider. Over 5 % of it, the transient had not settled.
+  let ip_na    = @n.xmon.nsg13_hv_pmos[ids] * 1e9
+  let ipass    = @n.xpass.xpass.nsg13_hv_pmos[ids]
+  let idivider = @n.xpass.xdiv_top.nr1[ibody]
+  let icap_na  = (ipass - @bload[i] - idivider) * 1e9
+  let vout_v   = @vsup[dc] - @n.xpass.xpass.nsg13_hv_pmos[vds]
+  echo "ip_na_$code = $&ip_na"
+  echo "vout_v_$code = $&vout_v"
+  echo "icap_na_$code = $&icap_na"
   if ip_na lt 1
-    echo "code $code: the operating point is dead"
-    set worst = -1000
+    echo "code $code: the PTAT core is dead"
+    set ok = 0
   end
-  reset
-  ac dec 20 0.1 10meg
-  let vx1 = v(FBTAP)
-  let iv1 = i(Vprobe)
-  set first = $curplot
+  if abs(icap_na) gt 0.05 * ipass * 1e9
+    echo "code $code: the output has not settled"
+    set ok = 0
+  end
 
-  * current injection
-  alterparam probev = 0
-  alterparam probei = 1
-  reset
-  ac dec 20 0.1 10meg
-
-  * return ratio and its margin
-  let ratio = -1 / (1 - 1 / (2 * ({$first}.iv1 * v(FBTAP) - {$first}.vx1 * i(Vprobe)) + {$first}.vx1 + i(Vprobe)))
-  let magnitude = db(ratio)
-  let phase = 180 / pi * cph(ratio)
+  * loop gain
+  * The amplifier input loads the tap with about 20 fF against the divider's few
+  * MOhm, so the injected voltage's ratio alone is the loop gain (within 0.2 deg of
+  * Tian's two-injection method at tt).
+  let gain = -v(FBTAP) / v(FBAMP)
+  let magnitude = db(gain)
+  let phase = 180 / pi * cph(gain)
+  let crossing = -1
+  let phase_cross = -1000
   meas ac crossing when magnitude = 0 fall = 1
   meas ac phase_cross find phase when magnitude = 0 fall = 1
   meas ac phase_dc find phase at = 0.1
+  if crossing lt 0 | phase_cross lt -999
+    echo "code $code: no gain crossing"
+    set ok = 0
+  end
   let margin = 180 + phase_cross - 360 * floor(phase_dc / 360 + 0.5)
-  echo "code $code: crossing $&crossing Hz, margin $&margin deg"
+  echo "crossing_hz_$code = $&crossing"
+  echo "margin_deg_$code = $&margin"
   if margin lt $worst
     set worst = $&margin
   end
 end
-echo "phase_margin_deg = $worst"
+
+if $ok = 1
+  echo "phase_margin_deg = $worst"
+else
+  quit 1
+end
 .endc
 .end

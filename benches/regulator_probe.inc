@@ -43,7 +43,8 @@ Xpass   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 PDI PDB PL GATE TAIL FBTAP pass
 Vprobe  FBTAP FBAMP 0 AC {probev}
 Iprobe  0 FBTAP 0 AC {probei}
 
-* PTAT monitor, a unit copy of the mirror on its own supply
-Vmonsup monitorsupply 0 {vdd}
-Xmon    monitor PG monitorsupply monitorsupply sg13_hv_pmos w=2u l=10u
+* PTAT monitor, a unit copy of the mirror
+* Its source and bulk are on VIN. From a separate supply its gate capacitance would
+* tie PG to AC ground and falsify the supply rejection.
+Xmon    monitor PG VIN VIN sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vmon    monitor 0 0
