@@ -4,7 +4,16 @@ keireg pass block bench
 * pass.sp  current ratios, sense limit, divider taps and power-down
 * ------------------------------------------------------------------------------
 
+.include circuits/ptat.spice
+.include circuits/bias.spice
 .include circuits/pass.spice
+
+* Pass-to-diode ratio the gate sinks are sized for. The bench measures the ratio
+* itself, so a wrong value only moves the load points.
+.param k_nominal = 500
+
+* The OTA's common source, where the sense copy delivers its current
+.param tail_v = 1.14
 
 * --- Supply -------------------------------------------------------------------
 Vsupply   vin_src    0        PWL(0 0 20u {vdd})
@@ -30,32 +39,28 @@ Rt2       t2_src     TRIM2    1k
 Rt1       t1_src     TRIM1    1k
 Rt0       t0_src     TRIM0    1k
 
-* --- Limit line stand-in ------------------------------------------------------
-* U_T ln 8 across 2.7 MOhm of rhigh gives I_P with the corner and TC of R_P. A unit
-* PMOS diode carrying I_P sets PL, as bias does.
-Bptat     ptat_v     0        V = 8.617333e-5*(temper+273.15)*ln(8)
-Vptat     ptat_v     ptat_r   0
-Xrp       ptat_r     0        0     rhigh w=0.5e-6 l=831e-6 b=0
-Bpl       PL         0        I = i(Vptat)*max(v(PDB),0)/{vdd}
-Xpl       PL         PL       VIN   VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-Xpl_off   PL         PDB      VIN   VIN   sg13_hv_pmos w=0.5u l=0.5u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+* --- Upstream blocks ----------------------------------------------------------
+* ptat and bias make the limit line PL and take PDI and PDB from the pass block's
+* buffer. The bias tail runs into its own source at the common source.
+Xptat     VIN        0        PDI   PDB   PG    PC    ptat
+Xbias     VIN        0        PDI   PDB   PG    PC    tail_bias  NCAS  PL    bias
+Vtail_bias tail_bias 0        {tail_v}
+Xmon      monitor    PG       VIN   VIN   sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Vmon      monitor    0        0
 
-* --- Driver stand-in ----------------------------------------------------------
-* GATE is sunk by 2 nA (1 uA load) to 600 us, by 40 nA (20 uA) to 1000 us, by the
-* wake-up tail of 22 I_P to 1300 us and by 0.1 nA (divider only) after that. The
-* sink stops in power-down.
-Vdrv      drv        0        PWL(0 0 20u 0 40u 2 600u 2 601u 40 1000u 40 1001u 0 1300u 0 1301u 0.1)
+* --- Gate sink ----------------------------------------------------------------
+* The driver's current: 1 uA of load to 600 us, 20 uA to 1000 us, the whole
+* amplifier tail (the bias tail and the sense current, as at wake-up) to 1300 us and
+* the divider alone after that. The sink stops in power-down.
+Vdrv      drv        0        PWL(0 0 20u 0 40u 1u 600u 1u 601u 20u 1000u 20u 1001u 0 1300u 0 1301u 50n)
 Vwake     wake       0        PWL(0 0 1000u 0 1001u 1 1300u 1 1301u 0)
-Bdrv      GATE       0        I = (v(drv)*1e-9 + v(wake)*22*i(Vptat))*max(v(PDB),0)/{vdd}
+Vsink     GATE       sink     0
+Bsink     sink       0        I = (v(drv)/{k_nominal} + v(wake)*(i(Vtail_bias) + i(Vtail)))*max(v(PDB),0)/{vdd}
 
 * --- Output and tail ----------------------------------------------------------
-* VOUT is held at 1.2 V, at 0.6 V during wake-up and at 0 V from 4400 us. TAIL sits
-* at the OTA's common source. Cfb, Cpdi and Cpdb stand for the gates on those nets.
+* VOUT is held at 1.2 V, at 0.6 V during wake-up and at 0 V from 4400 us.
 Vout      VOUT       0        PWL(0 0 20u 1.2 1000u 1.2 1001u 0.6 1300u 0.6 1301u 1.2 4400u 1.2 4410u 0)
-Vtail     TAIL       0        PWL(0 0 20u 1.14)
-Cfb       FB         0        40f
-Cpdi      PDI        0        500f
-Cpdb      PDB        0        500f
+Vtail     TAIL       0        PWL(0 0 20u {tail_v})
 
 * --- Block under test ---------------------------------------------------------
 Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GATE  TAIL  FB    pass
@@ -63,8 +68,13 @@ Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GA
 .control
 set num_threads=1
 option reltol=1e-4 method=gear noinit
-save i(Vout) i(Vtail) i(Vpass_in) i(Vptat) v(GATE) v(FB) v(VIN) v(PDB) v(PDI)
-tran 1u 4700u 0 1u
+save i(Vout) i(Vtail) i(Vpass_in) i(Vmon) i(Vsink) v(GATE) v(FB) v(VIN) v(VOUT) v(PDB) v(PDI)
+tran 1u 4700u 0 1u uic
+
+* --- Design values ------------------------------------------------------------
+* VOUT over VREF at mid code and the tap step, for the ratio error
+let gain_nominal = 2.4
+let trim_step    = 0.035
 
 * --- Measures -----------------------------------------------------------------
 let ip      = -1e30
@@ -73,32 +83,42 @@ let out_20  = -1e30
 let out_w   = -1e30
 let out_0   = -1e30
 let out_pd  = -1e30
+let sink_1  = -1e30
+let sink_20 = -1e30
+let sink_w  = -1e30
+let sink_0  = -1e30
 let tail_1  = -1e30
 let tail_20 = -1e30
 let tail_w  = -1e30
 let gate_20 = -1e30
 let gate_w  = -1e30
 let vin_set = -1e30
+let vout_set = -1e30
 let vin_pd  = -1e30
 let in_pd   = -1e30
 let in_pd0  = -1e30
 let gate_pd = -1e30
-meas tran ip      avg i(Vptat)    from=500u  to=600u  > /dev/null
-meas tran out_1   avg i(Vout)     from=500u  to=600u  > /dev/null
-meas tran tail_1  avg i(Vtail)    from=500u  to=600u  > /dev/null
-meas tran out_20  avg i(Vout)     from=900u  to=1000u > /dev/null
-meas tran tail_20 avg i(Vtail)    from=900u  to=1000u > /dev/null
-meas tran gate_20 avg v(GATE)     from=900u  to=1000u > /dev/null
-meas tran vin_set avg v(VIN)      from=900u  to=1000u > /dev/null
-meas tran out_w   avg i(Vout)     from=1200u to=1300u > /dev/null
-meas tran tail_w  avg i(Vtail)    from=1200u to=1300u > /dev/null
-meas tran gate_w  avg v(GATE)     from=1200u to=1300u > /dev/null
-meas tran out_0   avg i(Vout)     from=4000u to=4100u > /dev/null
-meas tran out_pd  avg i(Vout)     from=4300u to=4400u > /dev/null
-meas tran in_pd   avg i(Vpass_in) from=4300u to=4400u > /dev/null
-meas tran gate_pd avg v(GATE)     from=4300u to=4400u > /dev/null
-meas tran vin_pd  avg v(VIN)      from=4300u to=4400u > /dev/null
-meas tran in_pd0  avg i(Vpass_in) from=4600u to=4700u > /dev/null
+meas tran ip       avg i(Vmon)     from=500u  to=600u  > /dev/null
+meas tran out_1    avg i(Vout)     from=500u  to=600u  > /dev/null
+meas tran sink_1   avg i(Vsink)    from=500u  to=600u  > /dev/null
+meas tran tail_1   avg i(Vtail)    from=500u  to=600u  > /dev/null
+meas tran out_20   avg i(Vout)     from=900u  to=1000u > /dev/null
+meas tran sink_20  avg i(Vsink)    from=900u  to=1000u > /dev/null
+meas tran tail_20  avg i(Vtail)    from=900u  to=1000u > /dev/null
+meas tran gate_20  avg v(GATE)     from=900u  to=1000u > /dev/null
+meas tran vin_set  avg v(VIN)      from=900u  to=1000u > /dev/null
+meas tran vout_set avg v(VOUT)     from=900u  to=1000u > /dev/null
+meas tran out_w    avg i(Vout)     from=1200u to=1300u > /dev/null
+meas tran sink_w   avg i(Vsink)    from=1200u to=1300u > /dev/null
+meas tran tail_w   avg i(Vtail)    from=1200u to=1300u > /dev/null
+meas tran gate_w   avg v(GATE)     from=1200u to=1300u > /dev/null
+meas tran out_0    avg i(Vout)     from=4000u to=4100u > /dev/null
+meas tran sink_0   avg i(Vsink)    from=4000u to=4100u > /dev/null
+meas tran out_pd   avg i(Vout)     from=4300u to=4400u > /dev/null
+meas tran in_pd    avg i(Vpass_in) from=4300u to=4400u > /dev/null
+meas tran gate_pd  avg v(GATE)     from=4300u to=4400u > /dev/null
+meas tran vin_pd   avg v(VIN)      from=4300u to=4400u > /dev/null
+meas tran in_pd0   avg i(Vpass_in) from=4600u to=4700u > /dev/null
 
 let fb_0 = -1e30
 let fb_1 = -1e30
@@ -118,12 +138,13 @@ meas tran fb_6 avg v(FB) from=3720u to=3750u > /dev/null
 meas tran fb_7 avg v(FB) from=4070u to=4100u > /dev/null
 
 let ok = (ip gt 1e-9)*(out_1 gt -1e29)*(out_20 gt -1e29)*(out_w gt -1e29)*(out_0 gt -1e29)
+let ok = ok*(sink_1 gt 0)*(sink_20 gt 0)*(sink_w gt 0)*(sink_0 gt 0)
 let ok = ok*(out_pd gt -1e29)*(tail_1 gt -1e29)*(tail_20 gt -1e29)*(tail_w gt -1e29)
-let ok = ok*(gate_20 gt -1e29)*(gate_w gt -1e29)*(vin_set gt -1e29)*(in_pd gt -1e29)
+let ok = ok*(gate_20 gt -1e29)*(gate_w gt -1e29)*(vin_set gt -1e29)*(vout_set gt 1)*(in_pd gt -1e29)
 let ok = ok*(in_pd0 gt -1e29)*(gate_pd gt -1e29)*(vin_pd gt -1e29)*(fb_0 gt 0.1)*(fb_1 gt 0.1)*(fb_2 gt 0.1)
 let ok = ok*(fb_3 gt 0.1)*(fb_4 gt 0.1)*(fb_5 gt 0.1)*(fb_6 gt 0.1)*(fb_7 gt 0.1)
 if ok lt 0.5
-  echo "pass bench: a measure failed"
+  echo "pass bench: a measure failed or the PTAT core stayed off"
   quit 1
 end
 
@@ -135,10 +156,10 @@ let pass_w  = out_w - out_pd/2
 let pass_0  = out_0 - out_pd
 
 let ip_na        = ip*1e9
-let k_noload     = pass_0/0.1e-9
-let k_1ua        = pass_1/2e-9
-let k_20ua       = pass_20/40e-9
-let k_wake       = pass_w/(22*ip)
+let k_noload     = pass_0/sink_0
+let k_1ua        = pass_1/sink_1
+let k_20ua       = pass_20/sink_20
+let k_wake       = pass_w/sink_w
 let wake_ua      = pass_w*1e6
 let sense_1ua    = pass_1/tail_1
 let tail_20ua_ip = tail_20/ip
@@ -150,22 +171,22 @@ let pd_na        = in_pd*1e9
 let pd_vout0_na  = in_pd0*1e9
 let pd_gate_mv   = (vin_pd - gate_pd)*1e3
 
-let ratio_0 = fb_0/1.2
-let ratio_1 = fb_1/1.2
-let ratio_2 = fb_2/1.2
-let ratio_3 = fb_3/1.2
-let ratio_4 = fb_4/1.2
-let ratio_5 = fb_5/1.2
-let ratio_6 = fb_6/1.2
-let ratio_7 = fb_7/1.2
-let e0 = abs(ratio_0*2.4*(1 + 0.035*(0 - 3.5)) - 1)
-let e1 = abs(ratio_1*2.4*(1 + 0.035*(1 - 3.5)) - 1)
-let e2 = abs(ratio_2*2.4*(1 + 0.035*(2 - 3.5)) - 1)
-let e3 = abs(ratio_3*2.4*(1 + 0.035*(3 - 3.5)) - 1)
-let e4 = abs(ratio_4*2.4*(1 + 0.035*(4 - 3.5)) - 1)
-let e5 = abs(ratio_5*2.4*(1 + 0.035*(5 - 3.5)) - 1)
-let e6 = abs(ratio_6*2.4*(1 + 0.035*(6 - 3.5)) - 1)
-let e7 = abs(ratio_7*2.4*(1 + 0.035*(7 - 3.5)) - 1)
+let ratio_0 = fb_0/vout_set
+let ratio_1 = fb_1/vout_set
+let ratio_2 = fb_2/vout_set
+let ratio_3 = fb_3/vout_set
+let ratio_4 = fb_4/vout_set
+let ratio_5 = fb_5/vout_set
+let ratio_6 = fb_6/vout_set
+let ratio_7 = fb_7/vout_set
+let e0 = abs(ratio_0*gain_nominal*(1 + trim_step*(0 - 3.5)) - 1)
+let e1 = abs(ratio_1*gain_nominal*(1 + trim_step*(1 - 3.5)) - 1)
+let e2 = abs(ratio_2*gain_nominal*(1 + trim_step*(2 - 3.5)) - 1)
+let e3 = abs(ratio_3*gain_nominal*(1 + trim_step*(3 - 3.5)) - 1)
+let e4 = abs(ratio_4*gain_nominal*(1 + trim_step*(4 - 3.5)) - 1)
+let e5 = abs(ratio_5*gain_nominal*(1 + trim_step*(5 - 3.5)) - 1)
+let e6 = abs(ratio_6*gain_nominal*(1 + trim_step*(6 - 3.5)) - 1)
+let e7 = abs(ratio_7*gain_nominal*(1 + trim_step*(7 - 3.5)) - 1)
 let ratio_error_pct = 100*max(max(max(e0, e1), max(e2, e3)), max(max(e4, e5), max(e6, e7)))
 
 print ip_na

@@ -6,16 +6,21 @@ keireg ptat block bench
 
 .include circuits/ptat.spice
 .include circuits/vref.spice
+.include circuits/bias.spice
+.include circuits/erramp.spice
+
+* GATE's drop below VIN, where the pass block's diode holds it at no load
+.param gate_drop = 0.5
 
 * --- Supply -------------------------------------------------------------------
-* VIN sits at the corner's vdd until 600 us, then steps to 1.5 V and 3.3 V.
-Vsupply   vin_src    0      PWL(0 {vdd} 600u {vdd} 700u 1.5 900u 1.5 1000u 3.3)
+* VIN sits at the corner's vdd until 2000 us, then steps to 1.5 V and 3.3 V.
+Vsupply   vin_src    0      PWL(0 {vdd} 2000u {vdd} 2100u 1.5 2600u 1.5 2700u 3.3)
 Rsupply   vin_src    VIN    10
 Cvin      VIN        0      100p
 
 * --- Power-down ---------------------------------------------------------------
-* PD is asserted from 0 to 20 us and from 320 us to 420 us, with 1 us edges.
-Vpd       pd_ctl     0      PWL(0 1 20u 1 21u 0 320u 0 321u 1 420u 1 421u 0)
+* PD is asserted from 0 to 20 us and from 1000 us to 1100 us, with 1 us edges.
+Vpd       pd_ctl     0      PWL(0 1 20u 1 21u 0 1000u 0 1001u 1 1100u 1 1101u 0)
 Bpdi      pdi_src    0      V = v(vin_src)*v(pd_ctl)
 Rpdi      pdi_src    PDI    1k
 Bpdb      pdb_src    0      V = v(vin_src)*(1 - v(pd_ctl))
@@ -26,25 +31,28 @@ Vptat_in  VIN        vin_ptat  0
 Xptat     vin_ptat   0      PDI    PDB    PG     PC     ptat
 
 * --- Loads --------------------------------------------------------------------
-* The reference, a plain two-unit tail, and a cascoded unit copy into a 0.6 V
-* ammeter that reads I_P. Cpg and Cpc stand for the gates of the other copies.
-Vvref_in  VIN        vin_vref  0
-Xvref     vin_vref   0      PDI    PDB    PG     PC     VREF   vref
-Cvref     VREF       0      50f
-Xtail1    TAIL       PG     VIN    VIN    sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xtail2    TAIL       PG     VIN    VIN    sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Vtail     TAIL       0      1.0
+* Every other user of PG and PC. FB follows VREF, as in regulation at no load, and
+* GATE is held where the pass block's diode puts it.
+Xvref     VIN        0      PDI    PDB    PG     PC     VREF   vref
+Xbias     VIN        0      PDI    PDB    PG     PC     TAIL   NCAS   PL     bias
+Xerr      VIN        0      PDI    PDB    PG     PC     VREF   FB     TAIL   NCAS   GATE   erramp
+Efb       FB         0      VREF   0      1
+Vgate     VIN        GATE   {gate_drop}
+
+* --- Ammeter ------------------------------------------------------------------
+* A cascoded unit copy into 0.6 V reads I_P.
 Xcopy     copy_mid   PG     VIN    VIN    sg13_hv_pmos w=2u l=10u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xcasc     copy_out   PC     copy_mid  VIN sg13_hv_pmos w=2u l=2u  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vcopy     copy_out   0      0.6
-Cpg       PG         VIN    2p
-Cpc       PC         VIN    0.2p
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear noinit
-save i(Vcopy) i(Vptat_in) i(Vvref_in) v(PG) v(PC) v(VIN)
-tran 0.5u 1200u 0 1u
+save i(Vcopy) i(Vptat_in) v(PG) v(PC) v(VIN)
+
+* I_P at 1 ms and again at 2 ms, after the second wake-up, must agree within 0.5 %,
+* or the first figure was taken before the bias lines settled.
+tran 0.5u 3200u 0 1u uic
 
 * --- Measures -----------------------------------------------------------------
 let ip       = -1e30
@@ -56,21 +64,24 @@ let vin_set  = -1e30
 let tstart   = -1e30
 let ip_low   = -1e30
 let ip_high  = -1e30
-meas tran ip      avg i(Vcopy)     from=280u  to=300u > /dev/null
-meas tran iblock  avg i(Vptat_in)  from=280u  to=300u > /dev/null
-meas tran vpg     avg v(PG)        from=280u  to=300u > /dev/null
-meas tran vpc     avg v(PC)        from=280u  to=300u > /dev/null
-meas tran vin_set avg v(VIN)       from=280u  to=300u > /dev/null
-meas tran ipd     avg i(Vptat_in)  from=400u  to=420u > /dev/null
-meas tran ip_low  avg i(Vcopy)     from=880u  to=900u > /dev/null
-meas tran ip_high avg i(Vcopy)     from=1180u to=1200u > /dev/null
-let late   = (abs(i(Vcopy) - ip) gt 0.1*ip)*(time gt 20u)*(time lt 300u)
+let ip_again = -1e30
+meas tran ip       avg i(Vcopy)     from=980u  to=1000u > /dev/null
+meas tran iblock   avg i(Vptat_in)  from=980u  to=1000u > /dev/null
+meas tran vpg      avg v(PG)        from=980u  to=1000u > /dev/null
+meas tran vpc      avg v(PC)        from=980u  to=1000u > /dev/null
+meas tran vin_set  avg v(VIN)       from=980u  to=1000u > /dev/null
+meas tran ipd      avg i(Vptat_in)  from=1080u to=1100u > /dev/null
+meas tran ip_again avg i(Vcopy)     from=1980u to=2000u > /dev/null
+meas tran ip_low   avg i(Vcopy)     from=2580u to=2600u > /dev/null
+meas tran ip_high  avg i(Vcopy)     from=3180u to=3200u > /dev/null
+let late   = (abs(i(Vcopy) - ip) gt 0.1*ip)*(time gt 20u)*(time lt 1000u)
 let tstart = vecmax(late*time)
 
 let ok = (ip gt 1e-9)*(iblock gt -1e29)*(ipd gt -1e29)*(vpg gt -1e29)*(vpc gt -1e29)
 let ok = ok*(vin_set gt -1e29)*(tstart gt 20u)*(ip_low gt 1e-9)*(ip_high gt 1e-9)
+let ok = ok*(abs(ip_again - ip) lt 0.005*ip)
 if ok lt 0.5
-  echo "ptat bench: a measure failed or the core stayed off"
+  echo "ptat bench: a measure failed, the core stayed off or had not settled"
   quit 1
 end
 
