@@ -46,3 +46,44 @@ signoff:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Crossing and mismatch runs, by hand
+# ------------------------------------------------------------------------------
+# Each run keeps its folder under build/crossings or build/mismatch. figures.csv
+# there holds every "name = number" line of every run, and commit the checkout.
+
+CROSSINGS        := signoff/crossings.toml
+CROSSING_CORNERS := ss_cold_1v5,ss_cold_3v3,ff_hot_1v5,ff_hot_3v3,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_bcs,ff_cold_passives_wcs
+FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.log; do \
+	  [ -f "$$log" ] || continue; run=$${log\#$(1)/}; run=$${run%/*.log}; \
+	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
+	done > $(1)/figures.csv
+
+.PHONY: crossings mismatch
+
+# block benches, the loop at 0 and 20 uA and trim at every crossing corner
+crossings:
+	@rm -rf build/crossings; mkdir -p build/crossings; git rev-parse HEAD > build/crossings/commit; \
+	status=0; \
+	for bench in $(BLOCKS) trim; do \
+	  echo "$$bench"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
+	done; \
+	echo loop; \
+	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) --at iload=0,20u --at esr=0.1 -j 2 \
+	  --out build/crossings/loop > build/crossings/loop.txt 2>&1 || status=1; \
+	$(call FIGURES,build/crossings); \
+	grep -h -i 'error\|fail' build/crossings/*.txt; exit $$status
+
+# trim with 30 mismatch samples at tt and slow_cold
+mismatch:
+	@rm -rf build/mismatch; mkdir -p build/mismatch; git rev-parse HEAD > build/mismatch/commit; \
+	status=0; \
+	for corner in tt slow_cold; do \
+	  echo "$$corner"; \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j 2 \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
+	done; \
+	$(call FIGURES,build/mismatch); exit $$status
