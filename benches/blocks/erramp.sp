@@ -26,9 +26,12 @@ keireg erramp block bench
 .option noopiter gminsteps=0 srcsteps=0
 
 * --- Supply and power-down ----------------------------------------------------
-* PD is high from 21 us to 81 us in the wake-up transient and low otherwise. The
-* pass block's own buffer makes PDI and PDB.
-Vsupply   VIN        0        {vdd}
+* VIN comes through 1 Ohm onto 1 uF, as from the storage capacitor. PD is high from
+* 21 us to 81 us in the wake-up transient and low otherwise. The pass block's own
+* buffer makes PDI and PDB.
+Vsupply   vin_src    0        {vdd}
+Rsupply   vin_src    VIN      1
+Cvin      VIN        0        1u
 Vpd       pd_src     0        PULSE(0 {wake*vdd} 20u 1u 1u 60u 1)
 Rpd       pd_src     PD       1k
 
@@ -108,7 +111,7 @@ foreach point 0 1u 20u
   alterparam live = 1
   alterparam servo = 1
   reset
-  save i(Vout) i(Vtail) i(Vsense) i(Vmon) i(Vbias_in) i(Verr_in) v(FB) v(VREF) v(TAIL) v(NCAS) v(xerr.drive)
+  save i(Vout) i(Vtail) i(Vsense) i(Vmon) i(Vgate) i(Vbias_in) i(Verr_in) v(FB) v(VREF) v(TAIL) v(NCAS) v(xerr.drive)
   tran 1u 6m 0 10u uic
   let delta  = -1
   let iout   = -1
@@ -119,6 +122,8 @@ foreach point 0 1u 20u
   let vtail  = -1
   let ncas_m = -1
   let drive  = -1
+  let igate  = -1
+  let ierr   = -1
   let step   = v(FB) - v(VREF)
   let supply = i(Vbias_in) + i(Verr_in)
   meas tran delta  avg step                          from=5.5m to=6m > /dev/null
@@ -130,6 +135,8 @@ foreach point 0 1u 20u
   meas tran vtail  avg v(TAIL)                       from=5.5m to=6m > /dev/null
   meas tran ncas_m avg v(NCAS)                       from=5.5m to=6m > /dev/null
   meas tran drive  avg v(xerr.drive)                 from=5.5m to=6m > /dev/null
+  meas tran igate  avg i(Vgate)                      from=5.5m to=6m > /dev/null
+  meas tran ierr   avg i(Verr_in)                    from=5.5m to=6m > /dev/null
   if ip lt 1e-9 | itail lt 0 | vtail lt 0
     echo "error: no live operating point at load $point"
     set ok = 0
@@ -143,12 +150,20 @@ foreach point 0 1u 20u
   set itail_s  = "$&itail"
   set offset_s = "$&offset"
   set drive_s  = "$&drive"
+
+  * The pedestal and the bleed are matched copies and all that erramp draws from
+  * VIN, so each carries half of it, and the driver sinks the bleed beside what
+  * the amplifier takes from GATE. Drawn cells have no device names to read.
+  let ibleed = ierr/2*1e9
+  let idrv   = igate*1e9 + ibleed
+  set idrv_s = "$&idrv"
   if $point = 0
     let ip     = ip*1e9
     let iblock = iblock*1e9
     set ip_s     = "$&ip"
     set iblock_s = "$&iblock"
     set ncas_s   = "$&ncas_m"
+    set ibleed_s = "$&ibleed"
   end
 
   * gate gain with the sense current live
@@ -159,8 +174,6 @@ foreach point 0 1u 20u
   ac dec 40 1 1g
   let ipass   = @n.xpass.xpass.nsg13_hv_pmos[ids]
   let idiv    = @n.xpass.xdiv_top.nr1[ibody]
-  let idrv    = @n.xerr.xdriver2.nsg13_lv_nmos[ids]*1e9
-  let ibleed  = @n.xerr.xbleed_cas.nsg13_hv_pmos[ids]*1e9
   if abs(ipass - idiv - $target_s) gt 0.01*ipass | abs($iout_s - $target_s) gt 0.01*ipass
     echo "error: the operating point moved at load $point"
     set ok = 0
@@ -168,10 +181,6 @@ foreach point 0 1u 20u
   let glive = vm(GATE)[0]
   set glive_s  = "$&glive"
   set ipass_s  = "$&ipass"
-  set idrv_s   = "$&idrv"
-  if $point = 0
-    set ibleed_s = "$&ibleed"
-  end
 
   * The same operating point with the sense current held for AC.
   alterparam live = 0
@@ -230,10 +239,11 @@ alterparam live = 1
 alterparam servo = 0
 reset
 save i(Vgate) i(Vmon) i(Vtail) i(Vbias_in) i(Verr_in) v(TAIL) v(NCAS) v(GATE) v(xerr.drive) v(xerr.driver_top) v(xerr.driver_mid) v(xerr.diode_mid) v(xerr.mirror) v(xerr.mirror_mid) v(xerr.output_mid) v(xbias.ncas_low) v(xbias.ncas_lmid)
-tran 0.1u 300u 0 0.1u uic
+tran 0.2u 1000u 0 0.2u uic
 let lv = max(max(max(v(xerr.drive), v(xerr.driver_top)), max(v(xerr.driver_mid), v(xerr.diode_mid))), max(max(v(xerr.mirror), v(xerr.mirror_mid)), max(v(xerr.output_mid), max(v(xbias.ncas_low), v(xbias.ncas_lmid)))))
 let iblk  = i(Vbias_in) + i(Verr_in)
 let iwake = -1
+let iprev = -1
 let ipw   = -1
 let itw   = -1
 let twake = -1
@@ -241,16 +251,21 @@ let ncpd  = -1
 let lvmax = -1
 let tailw = -1
 let ioff  = -1
-meas tran iwake avg i(Vgate) from=280u to=300u
-meas tran ipw avg i(Vmon) from=280u to=300u
-meas tran itw avg i(Vtail) from=280u to=300u
+meas tran iwake avg i(Vgate) from=900u to=1000u
+meas tran iprev avg i(Vgate) from=800u to=900u
+meas tran ipw avg i(Vmon) from=900u to=1000u
+meas tran itw avg i(Vtail) from=900u to=1000u
 meas tran ncpd find v(NCAS) at=80u
 meas tran ioff avg iblk from=60u to=80u
-meas tran lvmax max lv from=0 to=300u
-meas tran tailw avg v(TAIL) from=280u to=300u
+meas tran lvmax max lv from=0 to=1000u
+meas tran tailw avg v(TAIL) from=900u to=1000u
 meas tran twake when i(Vgate)='0.9*iwake' rise=1 from=82u
 if iwake < 0 | ipw < 1e-9 | itw < 0 | twake < 0 | lvmax < 0 | tailw < 0
   echo "error: wake-up not measured"
+  set ok = 0
+end
+if abs(iprev/iwake - 1) gt 0.02
+  echo "error: the driver current had not settled 0.9 ms after PD release"
   set ok = 0
 end
 if $ok = 1

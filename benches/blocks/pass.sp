@@ -10,7 +10,7 @@ keireg pass block bench
 
 * Pass-to-diode ratio the gate sinks are sized for. The bench measures the ratio
 * itself, so a wrong value only moves the load points.
-.param k_nominal = 500
+.param k_nominal = 750
 
 * The OTA's common source, where the sense copy delivers its current
 .param tail_v = 1.14
