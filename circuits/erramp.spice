@@ -33,12 +33,21 @@ Xdrv_cas1  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=
 Xdrv_cas2  GATE       NCAS      driver_top  VSS   sg13_hv_nmos w=10u  l=1u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u  $ keeps driver_top below NCAS
 
 * --- Pedestal and bleed -------------------------------------------------------
-* Two equal quarter-width copies, I_P/4. The bleed feeds the driver's leakage at GATE,
-* and the pedestal puts the same current into the output diode, so the OTA itself
-* supplies only I_pass/750 and the drive node stays clear of the mirror's knee.
-Xped_src   ped_mid    PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ quarter-width unit copy
+* Two equal copies of I_P/4, each four unit devices in series. The bleed feeds the
+* driver's leakage at GATE, and the pedestal puts the same current into the output
+* diode, so the OTA itself supplies only I_pass/750 and the drive node stays clear
+* of the mirror's knee. Their mismatch is amplified by K and by the sense path's
+* positive feedback through the tail: with quarter-width copies a 1 to 2 nA excess
+* of bleed made the light-load output burst, so each copy has sixteen times the area.
+Xped_src1  ped1       PG        VIN         VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ W/L 2/40, I_P/4
+Xped_src2  ped2       PG        ped1        VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xped_src3  ped3       PG        ped2        VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xped_src4  ped_mid    PG        ped3        VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xped_cas   drive      PC        ped_mid     VIN   sg13_hv_pmos w=0.5u l=2u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-Xbleed_src bleed_mid  PG        VIN         VIN   sg13_hv_pmos w=0.5u l=10u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u   $ matched to the pedestal
+Xbleed_src1 bleed1     PG        VIN         VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ matched to the pedestal
+Xbleed_src2 bleed2     PG        bleed1      VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xbleed_src3 bleed3     PG        bleed2      VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+Xbleed_src4 bleed_mid  PG        bleed3      VIN   sg13_hv_pmos w=2u   l=10u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xbleed_cas GATE       PC        bleed_mid   VIN   sg13_hv_pmos w=0.5u l=2u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * --- Power-down ---------------------------------------------------------------

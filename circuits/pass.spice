@@ -53,7 +53,7 @@ Xdiode15   GATE       GATE      diode14    VIN   sg13_hv_pmos w=1.2u l=1u    ad=
 * source would swing with the sense current and kick its gate line through the
 * limit units' gate capacitance.
 * The gate line PL comes from bias, apart from PG.
-Xsense011  sense1a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ 10 strings of three pass units, W/L 4 (1:15)
+Xsense011  sense1a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u   $ 8 strings of three pass units, W/L 3.2 (1:19)
 Xsense012  sense1b    GATE      sense1a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense013  TAIL       GATE      sense1b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense021  sense2a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
@@ -77,12 +77,6 @@ Xsense073  TAIL       GATE      sense7b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=
 Xsense081  sense8a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense082  sense8b    GATE      sense8a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xsense083  TAIL       GATE      sense8b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense091  sense9a    GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense092  sense9b    GATE      sense9a    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense093  TAIL       GATE      sense9b    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense101  sense10a   GATE      limited    VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense102  sense10b   GATE      sense10a   VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-Xsense103  TAIL       GATE      sense10b   VIN   sg13_hv_pmos w=1.2u l=1u    ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 Xlimit01   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ unit copies of I_P, 60 I_P in all
 Xlimit02   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 Xlimit03   limited    PL        VIN        VIN   sg13_hv_pmos w=2u   l=10u   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -244,10 +238,6 @@ Cw_sense7a   sense7a    VSS  1f
 Cw_sense7b   sense7b    VSS  1f
 Cw_sense8a   sense8a    VSS  1f
 Cw_sense8b   sense8b    VSS  1f
-Cw_sense9a   sense9a    VSS  1f
-Cw_sense9b   sense9b    VSS  1f
-Cw_sense10a   sense10a    VSS  1f
-Cw_sense10b   sense10b    VSS  1f
 Cw_limited  limited    VSS  3f
 * taps and mux
 Cw_tap0     tap0       VSS  2f
