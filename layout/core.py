@@ -1302,51 +1302,100 @@ def draw_erramp(library, kit):
     d.wire(METAL2, [(edge, fb_y), (x, fb_y)])
 
     # Pedestal and bleed copies in the VIN well
-    # Both chains run VIN, unit copy, cascode, output from left to right.
-    copy_x, copy_y = 15.5, 31.2
-    chains = []
-    copies = []
-    for row in range(2):
-        devices, strips = d.abutted("pmosHV", copy_x, copy_y + row * 1.6,
-                                    [dict(w="0.5u", l="10u", ng="1"), dict(w="0.5u", l="2u", ng="1")])
-        chains.append((strips, [d.gate_strap(device, "bottom") for device in devices]))
+    # From the bottom, the rows hold ped_src3 and 4, bleed_src3 and 4, bleed_src2
+    # and 1, and ped_src2 and 1, left to right, so that both chains share one
+    # centroid. Each row is one diffusion between two tied-off dummies, with ped2 or
+    # bleed2 on its left strip. The VIN well keeps 1.8 um (NW.b1) from the TAIL well.
+    unit = dict(w="2u", l="10u")
+    rows_y = [36.5 + offset for offset in (0.0, 2.62, 5.52, 8.14)]
+    units, rows, dummies = [], [], []
+    for y in rows_y:
+        devices, strips = d.abutted("pmosHV", chain_x, y, [unit] * 2)
         d.widen(strips[1])
-        copies += devices
-    (ped, ped_bars), (bleed, bleed_bars) = chains
-    d.implant_fill(copies)
-    vin_y0 = bleed[0][3] + 0.2
+        ends = [d.place("pmosHV", x, y, w="2u", l="1u", ng="1")
+                for x in (chain_x - 2.18, devices[-1].active[2] + 0.5)]
+        for dummy in ends:
+            d.tie_dummy(dummy)
+        units += devices
+        rows.append(strips)
+        dummies.append(ends)
+    d.implant_fill(units + [dummy for ends in dummies for dummy in ends])
+    vin_y0 = units[-1].active[3] + 0.2
     vin_y1 = vin_y0 + 1.8
 
-    gate_tracks = []
-    for column in range(2):
-        x, y0 = centre(ped_bars[column])
-        y1 = centre_y(bleed_bars[column])
-        d.via(x, y0, METAL1, METAL2)
-        d.via(x, y1, METAL1, METAL2)
-        d.wire(METAL2, [(x, y0), (x, y1)])
-        track_y = y0 if column == 0 else y1
-        d.stack(x, track_y, METAL2, METAL4)
-        d.wire(METAL4, [(edge, track_y), (x, track_y)])
-        gate_tracks.append(track_y)
-    pg_y, pc_y = gate_tracks
+    # PG straps
+    # Rows 0 and 1, and rows 2 and 3, sit 0.62 um apart, so that each pair shares one strap.
+    straps = []
+    for row in (0, 2):
+        straps.append(d.gate_line(units[2 * row:2 * row + 2], "top")[0])
+        d.gate_line(units[2 * row + 2:2 * row + 4], "bottom")
 
-    x, y0 = d.strip_via(ped[0])
-    d.strip_via(bleed[0])
-    d.wire(METAL2, [(x, y0), (x, (vin_y0 + vin_y1) / 2)])
-    d.via(x, (vin_y0 + vin_y1) / 2, METAL1, METAL2)
-    x, y = d.strip_via(ped[2], top=METAL3)
+    # Cascodes and PC
+    cascodes = [d.place("pmosHV", 25.88, y, w="0.5u", l="2u", ng="1") for y in (31.2, 32.8)]
+    ped_cas, bleed_cas = cascodes
+    d.implant_fill(cascodes)
+    bars = [d.gate_strap(cascode, "bottom") for cascode in cascodes]
+    x, y = centre(bars[0])
+    pc_y = centre_y(bars[1])
+    d.via(x, y, METAL1, METAL2)
+    d.via(x, pc_y, METAL1, METAL2)
+    d.wire(METAL2, [(x, y), (x, pc_y)])
+    d.stack(x, pc_y, METAL2, METAL4)
+    d.wire(METAL4, [(edge, pc_y), (x, pc_y)])
+
+    # PG to its pin
+    # The pin stays 1.6 um below PC's, which leaves room between them for the
+    # core's shield ties over vref.
+    pg_y = pc_y - 1.6
+    pg_x = units[0].active[2] - 1.0
+    y0, y1 = (centre_y(strap) for strap in straps)
+    d.via(pg_x, y0, METAL1, METAL3)
+    d.via(pg_x, y1, METAL1, METAL2)
+    d.wire(METAL2, [(pg_x, y0), (pg_x, y1)])
+    d.wire(METAL3, [(pg_x, y0), (pg_x, pg_y)])
+    d.via(pg_x, pg_y, METAL3, METAL4)
+    d.wire(METAL4, [(edge, pg_y), (pg_x, pg_y)])
+
+    # ped2 and bleed2
+    x, y0 = d.strip_via(rows[0][0])
+    _, y1 = d.strip_via(rows[3][0])
+    d.wire(METAL2, [(x, y0), (x, y1)])
+    d.rect(METAL1, rows[1][0][0], rows[1][0][1], rows[1][0][2], rows[2][0][3])
+
+    # ped_mid and bleed_mid down to the cascodes
+    strip, source = rows[0][2], ped_cas.strips[0]
+    x, y = centre_x(strip), centre_y(source)
+    d.wire(METAL1, [(x, centre_y(strip)), (x, y), (centre_x(source), y)])
+    x, y = d.strip_via(rows[1][2])
+    jog = x + 0.4
+    source_x, source_y = d.strip_via(bleed_cas.strips[0])
+    d.wire(METAL2, [(x, y), (jog, y), (jog, source_y), (source_x, source_y)])
+
+    # drive and GATE
+    x, y = d.strip_via(ped_cas.strips[1], top=METAL3)
     to_track(d, x, y, drive_y)
     d.wire(METAL2, [(drive_x, drive_y), (x, drive_y)])
-    x, y = d.strip_via(bleed[2])
+    x, y = d.strip_via(bleed_cas.strips[1])
     d.wire(METAL2, [(x, y), (gate_x, y)])
     d.stack(gate_x, y, METAL2, METAL3)
     to_track(d, gate_x, y, gate_y)
 
+    # VIN through the dummy columns
+    for row in (2, 3):
+        strip, dummy = rows[row][2], dummies[row][1]
+        d.rect(METAL1, strip[0], strip[1], dummy.strips[0][2], strip[3])
+    for outer in (dummies[0][0].strips[0], dummies[0][1].strips[1]):
+        d.rect(METAL1, outer[0], outer[1], outer[2], vin_y0)
+
     # VIN rail, tie and well
     d.rect(METAL1, 0, vin_y0, width, vin_y1)
-    tie = (copy_x - 0.4, vin_y0 + 0.45, copy_x + 13.46, vin_y1 - 0.45)
+    tie = (dummies[0][0].active[0], vin_y0 + 0.45, dummies[0][1].active[2], vin_y1 - 0.45)
     d.well_tap(*tie)
-    d.thick_well(tie[0] - 0.7, copy_y - 1.0, tie[2] + 0.7, tie[3] + 0.65)
+    # The cascodes' arm of the well shares its right edge with the rest, or the kit
+    # derives a buried layer from the well with a notch under 1.5 um (NBL.b).
+    well_x1 = ped_cas.active[2] + 0.7
+    d.thick_well(tie[0] - 0.7, rows_y[0] - 0.7, well_x1, tie[3] + 0.65)
+    d.thick_well(ped_cas.active[0] - 0.7, ped_cas.active[1] - 1.0, well_x1, rows_y[0])
 
     # Ports
     pdb_y = 16.1
