@@ -63,7 +63,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
 	done > $(1)/figures.csv
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch compare
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
 crossings:
@@ -90,3 +90,19 @@ mismatch:
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
 	done; \
 	$(call FIGURES,build/mismatch); exit $$status
+
+# drawn cells at tt, schematic against extracted, and psrr without the PTAT monitor
+compare:
+	@rm -rf build/compare; mkdir -p build/compare; git rev-parse HEAD > build/compare/commit; \
+	status=0; \
+	for bench in ptat_block vref_block erramp_block; do \
+	  echo "$$bench"; \
+	  signoff sim $(CROSSINGS) $$bench --corner tt --out build/compare/schematic_$$bench \
+	    > build/compare/schematic_$$bench.txt 2>&1 || status=1; \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/compare/extracted_$$bench \
+	    > build/compare/extracted_$$bench.txt 2>&1 || status=1; \
+	done; \
+	echo monitor; \
+	signoff sim $(CONFIG) monitor --corner tt,slow_cold,fast_hot -j 3 --out build/compare/monitor \
+	  > build/compare/monitor.txt 2>&1 || status=1; \
+	$(call FIGURES,build/compare); exit $$status

@@ -86,7 +86,12 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    2. 60 limit units: 11.9 mV at tt and 13.1 mV at slow_cold. The limit units were still not saturated at 20 uA (12 nA each at tt), and their triode drop lowered the sense copy's gate drive, so the sense ratio was about 1:28 and the tail reached only 38 I_P. A wider mirror load (W 1 to 3 um) and a wider input pair (W/L 18 to 36 a side) each gained under 1 mV. A 1:5 sense copy (with K = 750) brought the error to 8.4 mV at tt but dropped the phase margin at 1 uA to -11 deg, because the sense current then carries most of the tail and its positive feedback through the tail multiplies the loop gain.
    3. K = 750 (a gate diode of fifteen pass units), sense 1:15, 60 limit units: 7.7 mV at tt, 8.5 mV at slow_cold and 5.5 mV at fast_hot, with the worst phase margin 68 deg at fast_hot, no load. K = 1000 gave 8.2 mV at slow_cold but 55 deg at fast_hot, no load, because the gate pole at no load falls with K.
 
-   The third attempt is built. Its wake-up current is K x 62 I_P, up to 0.82 mA at fast_hot, and the wake-up peak stays at the final output.
+   The third attempt was built, and its sense copy was later reduced to 1:19 against the light-load burst of section 6.3. Its wake-up current is K x 62 I_P, up to 0.82 mA at fast_hot, and the wake-up peak stays at the final output.
+
+6.3 Light-load burst oscillation
+   The first clean CI run of the third attempt failed one trim sample at fast_hot (1.8 V, 27 C, 1 uA): the output burst-oscillated at 3.4 kHz with 2.4 mV peak to peak, so the repeat check of the trim bench differed by 0.12 mV. At light load the sense copy's current into the tail is a positive feedback of loop gain K/S, and any excess of bleed over pedestal is a standing error that the OTA must cancel through K. Development runs at fast_hot on the schematic injected a small current into GATE to find the burst threshold: 4 nA with K = 500 and sense 1:30, but 2 nA with K = 750 and sense 1:15. The mismatch of the quarter-width bleed and pedestal copies spread their difference by about 0.55 nA (one sigma) over the extracted mismatch samples.
+
+   The sense copy is now eight strings (1:19) and the pedestal and bleed are each four unit devices in series, sixteen times the former area, which cuts that spread by about four. The threshold rose to between 1 and 2 nA. A tail of three I_P raised it to 2 to 3 nA but cut the phase margin at fast_hot, no load, to 55 deg, and a pedestal 5 % larger than the bleed raised the slow_cold load error to 10.2 mV, so neither was kept.
 
 7 Layout
 --------

@@ -77,7 +77,7 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R11
      - The load error was 26 to 31 mV from 0 to 20 uA at every corner, because the amplifier had to supply I_pass/500 from a tail capped near 22 I_P.
      - medium
-     - The gate diode has fifteen pass units in series (K = 750), the sense copy is 1:15 and the limit has 60 units of I_P. Three attempts are recorded in the design failures, section 6.2.
+     - The gate diode has fifteen pass units in series (K = 750), the sense copy is 1:19 and the limit has 60 units of I_P. Three attempts are recorded in the design failures, section 6.2, and the light-load burst that set the sense ratio in section 6.3.
      - load bench (load_step_mv, at most 12 mV at the three corners); trim rows; loop bench (row phase_margin); wakeup bench (rows wakeup_time and wakeup_peak)
    * - R12
      - The shortest benches could not run at the crossings. The loop bench stopped with "timestep too small" at ff, 1.5 V, 70 C with no load, and the ptat block bench stopped at fast_hot.

@@ -11,3 +11,6 @@ Inputs written for the measurement tests.
 | probe_blocks.spice | empty definitions of that top's three blocks |
 | probe_split.inc | its probe as it should be: VSS on 0, FB split into FBAMP and FBTAP, a source and a monitor added |
 | probe_swapped.inc | a probe that must fail: two of Xamp's nets swapped and Xdiv left out |
+| figures_good.csv | three rows of a make target's figures.csv (run folder, figure, value) |
+| figures_short_row.csv | a figures.csv whose second row has no value |
+| figures_nan.csv | a figures.csv holding nan |
