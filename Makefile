@@ -86,7 +86,7 @@ mismatch:
 	status=0; \
 	for corner in tt slow_cold; do \
 	  echo "$$corner"; \
-	  signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j 2 \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 30 -j 4 \
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.txt 2>&1 || status=1; \
 	done; \
 	$(call FIGURES,build/mismatch); exit $$status
