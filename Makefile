@@ -69,7 +69,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 crossings:
 	@rm -rf build/crossings; mkdir -p build/crossings; git rev-parse HEAD > build/crossings/commit; \
 	status=0; \
-	for bench in $(BLOCKS) trim; do \
+	for bench in ptat_block vref_block pass_block trim; do \
 	  echo "$$bench"; \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 2 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
@@ -77,6 +77,9 @@ crossings:
 	echo loop; \
 	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) --at iload=0,20u --at esr=0.1 -j 2 \
 	  --out build/crossings/loop > build/crossings/loop.txt 2>&1 || status=1; \
+	echo erramp_block; \
+	signoff sim $(CROSSINGS) erramp_block --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/erramp_block > build/crossings/erramp_block.txt 2>&1 || status=1; \
 	$(call FIGURES,build/crossings); \
 	grep -h -i 'error\|fail' build/crossings/*.txt; exit $$status
 

@@ -26,13 +26,13 @@ keireg erramp block bench
 .option noopiter gminsteps=0 srcsteps=0
 
 * --- Supply and power-down ----------------------------------------------------
-* VIN comes through 1 Ohm onto 1 uF, as from the storage capacitor. PD is high from
-* 21 us to 81 us in the wake-up transient and low otherwise. The pass block's own
-* buffer makes PDI and PDB.
+* VIN comes through 1 Ohm onto 1 uF, as from the storage capacitor. PD is high until
+* 81 us in the wake-up transient and low otherwise. The pass block's own buffer
+* makes PDI and PDB.
 Vsupply   vin_src    0        {vdd}
 Rsupply   vin_src    VIN      1
 Cvin      VIN        0        1u
-Vpd       pd_src     0        PULSE(0 {wake*vdd} 20u 1u 1u 60u 1)
+Vpd       pd_src     0        PULSE({wake*vdd} 0 81u 1u 1u 1 2)
 Rpd       pd_src     PD       1k
 
 * --- Code 4 -------------------------------------------------------------------
@@ -91,9 +91,9 @@ option reltol=1e-4 method=gear noinit
 set ok = 1
 
 * --- Wake-up from PD with FB at ground ----------------------------------------
-* The wake-up runs first, from zero with uic. After optran, uic starts from the
-* transient operating point of the other bench state, and at slow_cold the PD
-* edge then held the time step below 1 ns.
+* The transient starts in PD, whose operating point has no dead state to find.
+* Started live with uic, from ngspice's transient operating point, the PD edge held
+* the time step below 1 ns at slow_cold.
 * The driver's current is what the amplifier draws from GATE, and the tail is
 * measured, so the ratio of the two shows whether the whole tail reaches the driver.
 alterparam wake = 1
@@ -101,7 +101,7 @@ alterparam live = 1
 alterparam servo = 0
 reset
 save i(Vgate) i(Vmon) i(Vtail) i(Vbias_in) i(Verr_in) v(TAIL) v(NCAS) v(GATE) v(xerr.drive) v(xerr.driver_top) v(xerr.driver_mid) v(xerr.diode_mid) v(xerr.mirror) v(xerr.mirror_mid) v(xerr.output_mid) v(xbias.ncas_low) v(xbias.ncas_lmid)
-tran 0.2u 1000u 0 0.2u uic
+tran 0.2u 1000u 0 0.2u
 let lv = max(max(max(v(xerr.drive), v(xerr.driver_top)), max(v(xerr.driver_mid), v(xerr.diode_mid))), max(max(v(xerr.mirror), v(xerr.mirror_mid)), max(v(xerr.output_mid), max(v(xbias.ncas_low), v(xbias.ncas_lmid)))))
 let iblk  = i(Vbias_in) + i(Verr_in)
 let iwake = -1

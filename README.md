@@ -34,28 +34,30 @@ The macro has the ports below. PD and TRIM are CMOS inputs at input level with n
 
 ## Results
 
-The table gives the worst figure of each row of the specification over the corners of the limits file (tt at 1.8 V and 27 C, slow_cold ss at 1.5 V and 0 C, fast_hot ff at 3.3 V and 70 C) and, for the trim rows, over 10 mismatch samples at each corner. Every figure is from the schematic (no layout is drawn yet) and was made by one run of `bash .ci/run` (which runs `signoff run signoff/keireg.toml` whole) in a clean clone with the circuits and benches as committed here, in 12 minutes on 8 cores. Its verdict was SIGNOFF OPEN: every binding row is met except model_agreement, whose model is not built.
+The table gives the worst figure of each row over the corners of the limits file (tt at 1.8 V and 27 C, slow_cold ss at 1.5 V and 0 C, fast_hot ff at 3.3 V and 70 C) and, for the trim rows, over 10 mismatch samples at each corner. Every figure comes from one run of `bash .ci/run` in a clean clone with an empty HOME, at commit 31bb96b, which took 13.5 minutes on 8 cores and 86 CPU-minutes. In that run ptat, vref and erramp were simulated extracted from their drawn layout, and bias and pass as schematics with wire loads. keireg_core ended SIGNOFF PASS (DRC, LVS and extraction of the three cells, core_startup 13.6 nA at slow_cold on the extracted PTAT), and keireg ended SIGNOFF OPEN: every binding row is met except model_agreement, whose model is not built. Both planted faults were caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical, output error after trim | at most 5 % | 1.46 % | tt |
-| function, output error after trim | at most 5 % | 1.50 % | slow_cold |
+| function_typical, output error after trim | at most 5 % | 2.56 % | tt |
+| function, output error after trim | at most 5 % | 2.56 % | tt |
 | startup, PTAT current after ramp and PD pulse | at least 5 nA | 13.8 nA | slow_cold |
-| vout_trimmed_min | at least 1.14 V | 1.160 V | slow_cold, sample 8 |
-| vout_trimmed_max | at most 1.26 V | 1.229 V | tt, sample 1 |
-| untrimmed_spread (stretch) | at most 12 % | 13.2 %, missed | slow_cold, sample 4 |
-| line_regulation | at most 10 mV/V | 2.39 mV/V | fast_hot |
-| ground_current | at most 500 nA | 203 nA | tt, 1.8 V |
-| ground_current_stretch | at most 250 nA | 203 nA | tt, 1.8 V |
-| pd_current | at most 30 nA | 0.57 nA | fast_hot, 3.3 V, 70 C |
-| wakeup_time | at most 2 ms | 1.21 ms | slow_cold, 20 uA |
-| wakeup_peak | at most 1.30 V | 1.224 V | slow_cold, no load |
-| phase_margin | at least 45 deg | 82.7 deg | fast_hot, 10 mOhm, no load |
-| undershoot | at most 50 mV | 30.8 mV | slow_cold |
-| psrr_stretch (stretch) | at least 40 dB | 31.9 dB, missed | slow_cold |
+| vout_trimmed_min | at least 1.14 V | 1.181 V | slow_cold, sample 9 |
+| vout_trimmed_max | at most 1.26 V | 1.230 V | fast_hot, sample 9 |
+| untrimmed_spread (stretch) | at most 12 % | 12.02 %, missed | slow_cold, sample 1 |
+| line_regulation | at most 10 mV/V | 3.52 mV/V | fast_hot |
+| ground_current | at most 500 nA | 202 nA | tt, 1.8 V |
+| ground_current_stretch | at most 250 nA | 202 nA | tt, 1.8 V |
+| pd_current | at most 30 nA | 0.55 nA | fast_hot, 3.3 V, 70 C |
+| wakeup_time | at most 2 ms | 0.77 ms | slow_cold, 20 uA |
+| wakeup_peak | at most 1.30 V | 1.223 V | tt, no load |
+| phase_margin | at least 45 deg | 68.1 deg | fast_hot, 10 mOhm, no load |
+| undershoot | at most 50 mV | 9.3 mV | slow_cold |
+| psrr_stretch (stretch) | at least 40 dB | 40.2 dB | fast_hot |
 | model_agreement | at most 5 mV | not built | |
 
-The block benches were run at tt alone, with `make blocks` (schematic). They give I_P = 19.98 nA with a VIN slope of 0.14 %/V, VREF = 0.5002 V with 19.8 ppm/K and 0.49 mV/V, and, for the amplifier at 0, 1 and 20 uA, a gain from FB to the pass gate of 209, 19 and 11 with the OTA pole at 304, 370 and 869 kHz and the pass-gate pole at 1.24, 23.4 and 220 kHz. The pass block holds K = 500 within 0.6 % and the eight tap ratios within 0.0002 %.
+The load bench of the same run gave a load error (load_step_mv) of 8.6, 9.3 and 7.9 mV at tt, slow_cold and fast_hot.
+
+The block figures of the drawn cells at tt, schematic against extracted, the crossing runs and the 30-sample mismatch run of the trim are in doc/crossings.rst, each naming its run.
 
 ## Use
 
@@ -64,9 +66,19 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make sim` | runs every regulator bench at typical (tt, 1.8 V, 27 C) and prints its figures |
-| `make test` | runs what CI runs: the pytest cases of the measurement code, then `signoff run signoff/keireg.toml` over all corners and mismatch samples, then prints signoff/pending |
+| `make test` | runs what CI runs: the pytest cases, `make layout`, then `signoff run` on signoff/keireg_core.toml (DRC, LVS and extraction of the drawn core, start-up of the extracted PTAT) and on signoff/keireg.toml (every row over all corners and mismatch samples, core extracted), then prints signoff/pending |
 
-`make gmid` writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff, and `make blocks` runs the block benches of the PTAT, the reference, the error amplifier and the pass block at typical.
+Further targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws ptat, vref, erramp and the placed core into build/gds/ (layout/core.py) |
+| `make blocks` | runs the block benches of the PTAT, the reference, the error amplifier and the pass block at typical |
+| `make gmid` | writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff |
+| `make crossings` | runs the block benches, the loop and the trim at the crossing corners of signoff/crossings.toml (schematic) |
+| `make mismatch` | runs the trim with 30 mismatch samples at tt and slow_cold, core extracted |
+| `make compare` | runs the drawn cells' block benches at tt on schematic and extracted, and the psrr bench with and without its PTAT monitor |
+| `python3 tools/crossings.py` | writes doc/crossings.rst from the last three runs |
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and signoff, the sign-off tool that judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
@@ -78,7 +90,8 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and keireg.spice, the top of instances only |
 | benches/ | ngspice decks of the regulator, and the block benches in benches/blocks/ |
-| tools/ | gm/ID sweep, production trim, wake-up and function commands, measurement code |
-| tests/ | pytest cases of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures and figures |
+| layout/ | core.py, the gdstk script that draws the core from the kit's PCells |
+| tools/ | gm/ID sweep, production trim, wake-up, function, line-step and monitor commands, measurement code, the crossing record's generator |
+| tests/ | pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (keireg, keireg_core, crossings), the copies of the locked limits, and the pending list |
+| doc/ | design review, design failures, the crossing record and figures |
