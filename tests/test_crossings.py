@@ -61,3 +61,18 @@ def test_read_commit_rejects_text(tmp_path):
         crossings.read_commit(tmp_path)
     (tmp_path / "commit").write_text("0123456789abcdef0123456789abcdef01234567\n")
     assert crossings.read_commit(tmp_path).startswith("0123")
+
+
+def test_corner_table_marks_a_run_missing_one_figure_failed():
+    failures = []
+    runs = {"b/part": {"x": 1.5}}
+    crossings.corner_table("t", "b", runs, {"part": "b/part"}, ["part"],
+                           [("x", "x (V)", "{:.2f}"), ("y", "y (V)", "{:.2f}")], failures)
+    assert failures == [("b", "part", "b/part")]
+
+
+def test_failure_lines_prefer_the_stopped_note(tmp_path):
+    (tmp_path / "run.log").write_text("Error: timestep too small\n")
+    assert crossings.failure_lines(tmp_path) == ["Error: timestep too small"]
+    (tmp_path / "stopped").write_text("stopped by hand\n")
+    assert crossings.failure_lines(tmp_path) == ["stopped by hand"]

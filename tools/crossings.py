@@ -141,11 +141,17 @@ def corner_names(config=ROOT / CROSSINGS):
 
 
 def failure_lines(folder):
-    """Lines of a failed run's logs that say why, at most three."""
+    """Lines of a failed run's logs that say why, at most three.
+
+    A run stopped by hand holds a file named stopped that says why.
+    """
+    stopped = Path(folder) / "stopped"
+    if stopped.is_file():
+        return [stopped.read_text().strip()]
     lines = []
     for log in sorted(Path(folder).glob("*.log")):
         lines += [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURE.search(line)]
-    return lines[:3] or ["no figure and no error line in its logs"]
+    return lines[:3] or ["no error line in its logs"]
 
 
 # ------------------------------------------------------------------------------
@@ -184,11 +190,11 @@ def table(title, headings, rows):
 
 
 def corner_table(title, label, runs, paths, corners, figures, failures):
-    """One row per corner; a corner whose run printed none of the figures failed."""
+    """One row per corner; a corner whose run missed any of the figures failed."""
     rows = []
     for corner in corners:
         found = runs.get(paths[corner], {})
-        if not any(name in found for name, _, _ in figures):
+        if not all(name in found for name, _, _ in figures):
             failures.append((label, corner, paths[corner]))
         rows.append([corner] + [form.format(found[name]) if name in found else "failed"
                                 for name, _, form in figures])
@@ -250,7 +256,7 @@ The crossing runs (make crossings, configuration signoff/crossings.toml) simulat
 
     out.append("\n5 Failures\n----------\n\n")
     if failures:
-        out.append("The following crossing runs printed no figure. Their logs give the reason.\n\n")
+        out.append("The following crossing runs missed some or all of their figures, for the reason given.\n\n")
         for label, corner, path in failures:
             folder = build / "crossings" / path
             reasons = failure_lines(folder) if folder.is_dir() else ["no run folder"]

@@ -90,63 +90,6 @@ option reltol=1e-4 method=gear noinit
 
 set ok = 1
 
-* --- Wake-up from PD with FB at ground ----------------------------------------
-* The transient starts in PD, whose operating point has no dead state to find.
-* Started live with uic, from ngspice's transient operating point, the PD edge held
-* the time step below 1 ns at slow_cold.
-* The driver's current is what the amplifier draws from GATE, and the tail is
-* measured, so the ratio of the two shows whether the whole tail reaches the driver.
-alterparam wake = 1
-alterparam live = 1
-alterparam servo = 0
-reset
-save i(Vgate) i(Vmon) i(Vtail) i(Vbias_in) i(Verr_in) v(TAIL) v(NCAS) v(GATE) v(xerr.drive) v(xerr.driver_top) v(xerr.driver_mid) v(xerr.diode_mid) v(xerr.mirror) v(xerr.mirror_mid) v(xerr.output_mid) v(xbias.ncas_low) v(xbias.ncas_lmid)
-tran 0.2u 1000u 0 0.2u
-let lv = max(max(max(v(xerr.drive), v(xerr.driver_top)), max(v(xerr.driver_mid), v(xerr.diode_mid))), max(max(v(xerr.mirror), v(xerr.mirror_mid)), max(v(xerr.output_mid), max(v(xbias.ncas_low), v(xbias.ncas_lmid)))))
-let iblk  = i(Vbias_in) + i(Verr_in)
-let iwake = -1
-let iprev = -1
-let ipw   = -1
-let itw   = -1
-let twake = -1
-let ncpd  = -1
-let lvmax = -1
-let tailw = -1
-let ioff  = -1
-meas tran iwake avg i(Vgate) from=900u to=1000u
-meas tran iprev avg i(Vgate) from=800u to=900u
-meas tran ipw avg i(Vmon) from=900u to=1000u
-meas tran itw avg i(Vtail) from=900u to=1000u
-meas tran ncpd find v(NCAS) at=80u
-meas tran ioff avg iblk from=60u to=80u
-meas tran lvmax max lv from=0 to=1000u
-meas tran tailw avg v(TAIL) from=900u to=1000u
-meas tran twake when i(Vgate)='0.9*iwake' rise=1 from=82u
-if iwake < 0 | ipw < 1e-9 | itw < 0 | twake < 0 | lvmax < 0 | tailw < 0
-  echo "error: wake-up not measured"
-  set ok = 0
-end
-if abs(iprev/iwake - 1) gt 0.02
-  echo "error: the driver current had not settled 0.9 ms after PD release"
-  set ok = 0
-end
-if $ok = 1
-  let ratio  = iwake/itw
-  let tailip = itw/ipw
-  let iwake  = iwake*1e9
-  let twake  = (twake - 82u)*1e6
-  let ioff   = ioff*1e9
-  echo "iwake_na = $&iwake"
-  echo "iwake_ratio = $&ratio"
-  echo "tail_wake_ip = $&tailip"
-  echo "twake_us = $&twake"
-  echo "tail_wake_v = $&tailw"
-  echo "ncas_pd_v = $&ncpd"
-  echo "ipd_block_na = $&ioff"
-  echo "lv_max_v = $&lvmax"
-end
-alterparam wake = 0
-
 * Newton's method finds the PTAT's dead state, so each AC run's operating point is
 * the end of a 3 ms transient (optran). Without the output capacitor that settles
 * the bias lines and the gate.
@@ -229,7 +172,13 @@ foreach point 0 1u 20u
   alterparam servo = 0
   reset
   alter Vdelta dc = $delta_s
+  set before = $curplot
   ac dec 40 1 1g
+  strcmp unchanged $curplot $before
+  if $unchanged = 0
+    echo "error: the AC analysis found no operating point at load $point"
+    set ok = 0
+  end
   let ipass   = @n.xpass.xpass.nsg13_hv_pmos[ids]
   let idiv    = @n.xpass.xdiv_top.nr1[ibody]
   if abs(ipass - idiv - $target_s) gt 0.01*ipass | abs($iout_s - $target_s) gt 0.01*ipass
@@ -246,7 +195,13 @@ foreach point 0 1u 20u
   alterparam tail_hold = $vtail_s
   reset
   alter Vdelta dc = $delta_s
+  set before = $curplot
   ac dec 40 1 1g
+  strcmp unchanged $curplot $before
+  if $unchanged = 0
+    echo "error: the AC analysis found no operating point at load $point"
+    set ok = 0
+  end
   let iheld = @n.xpass.xpass.nsg13_hv_pmos[ids]
   if abs(iheld/$ipass_s - 1) gt 0.01
     echo "error: the held sense current moved the operating point at load $point"
@@ -287,6 +242,61 @@ if $ok = 1
   echo "ncas_v = $ncas_s"
   echo "iblock_na = $iblock_s"
   echo "ibleed_na = $ibleed_s"
+end
+
+* --- Wake-up from PD with FB at ground ----------------------------------------
+* The transient starts in PD, whose operating point has no dead state to find.
+* It runs last, so a stall leaves the load figures printed.
+* The driver's current is what the amplifier draws from GATE, and the tail is
+* measured, so the ratio of the two shows whether the whole tail reaches the driver.
+alterparam wake = 1
+alterparam live = 1
+alterparam servo = 0
+reset
+save i(Vgate) i(Vmon) i(Vtail) i(Vbias_in) i(Verr_in) v(TAIL) v(NCAS) v(GATE) v(xerr.drive) v(xerr.driver_top) v(xerr.driver_mid) v(xerr.diode_mid) v(xerr.mirror) v(xerr.mirror_mid) v(xerr.output_mid) v(xbias.ncas_low) v(xbias.ncas_lmid)
+tran 0.2u 1000u 0 0.2u
+let lv = max(max(max(v(xerr.drive), v(xerr.driver_top)), max(v(xerr.driver_mid), v(xerr.diode_mid))), max(max(v(xerr.mirror), v(xerr.mirror_mid)), max(v(xerr.output_mid), max(v(xbias.ncas_low), v(xbias.ncas_lmid)))))
+let iblk  = i(Vbias_in) + i(Verr_in)
+let iwake = -1
+let iprev = -1
+let ipw   = -1
+let itw   = -1
+let twake = -1
+let ncpd  = -1
+let lvmax = -1
+let tailw = -1
+let ioff  = -1
+meas tran iwake avg i(Vgate) from=900u to=1000u
+meas tran iprev avg i(Vgate) from=800u to=900u
+meas tran ipw avg i(Vmon) from=900u to=1000u
+meas tran itw avg i(Vtail) from=900u to=1000u
+meas tran ncpd find v(NCAS) at=80u
+meas tran ioff avg iblk from=60u to=80u
+meas tran lvmax max lv from=0 to=1000u
+meas tran tailw avg v(TAIL) from=900u to=1000u
+meas tran twake when i(Vgate)='0.9*iwake' rise=1 from=82u
+if iwake < 0 | ipw < 1e-9 | itw < 0 | twake < 0 | lvmax < 0 | tailw < 0
+  echo "error: wake-up not measured"
+  set ok = 0
+end
+if abs(iprev/iwake - 1) gt 0.02
+  echo "error: the driver current had not settled 0.9 ms after PD release"
+  set ok = 0
+end
+if $ok = 1
+  let ratio  = iwake/itw
+  let tailip = itw/ipw
+  let iwake  = iwake*1e9
+  let twake  = (twake - 82u)*1e6
+  let ioff   = ioff*1e9
+  echo "iwake_na = $&iwake"
+  echo "iwake_ratio = $&ratio"
+  echo "tail_wake_ip = $&tailip"
+  echo "twake_us = $&twake"
+  echo "tail_wake_v = $&tailw"
+  echo "ncas_pd_v = $&ncpd"
+  echo "ipd_block_na = $&ioff"
+  echo "lv_max_v = $&lvmax"
 end
 
 if $ok = 0
