@@ -71,14 +71,14 @@ crossings:
 	status=0; \
 	for bench in ptat_block vref_block pass_block trim; do \
 	  echo "$$bench"; \
-	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 3 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 	done; \
 	echo loop; \
 	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) --at iload=0,20u --at esr=0.1 -j 2 \
 	  --out build/crossings/loop > build/crossings/loop.txt 2>&1 || status=1; \
 	echo erramp_block; \
-	signoff sim $(CROSSINGS) erramp_block --corner $(CROSSING_CORNERS) -j 2 \
+	signoff sim $(CROSSINGS) erramp_block --corner $(CROSSING_CORNERS) -j 3 \
 	  --out build/crossings/erramp_block > build/crossings/erramp_block.txt 2>&1 || status=1; \
 	$(call FIGURES,build/crossings); \
 	grep -h -i 'error\|fail' build/crossings/*.txt; exit $$status

@@ -92,7 +92,8 @@ set ok = 1
 
 * Newton's method finds the PTAT's dead state, so each AC run's operating point is
 * the end of a 3 ms transient (optran). Without the output capacitor that settles
-* the bias lines and the gate.
+* the bias lines and the gate. An AC run whose transient stops (no new plot) is run
+* once more with half the step, as the command benches retry a stopped transient.
 optran 0 0 0 1u 3m 0
 
 * --- Loads: divider only, 1 uA and 20 uA --------------------------------------
@@ -176,6 +177,14 @@ foreach point 0 1u 20u
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
   if $unchanged = 0
+    optran 0 0 0 0.5u 3m 0
+    reset
+    alter Vdelta dc = $delta_s
+    ac dec 40 1 1g
+    optran 0 0 0 1u 3m 0
+    strcmp unchanged $curplot $before
+  end
+  if $unchanged = 0
     echo "error: the AC analysis found no operating point at load $point"
     set ok = 0
   end
@@ -198,6 +207,14 @@ foreach point 0 1u 20u
   set before = $curplot
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
+  if $unchanged = 0
+    optran 0 0 0 0.5u 3m 0
+    reset
+    alter Vdelta dc = $delta_s
+    ac dec 40 1 1g
+    optran 0 0 0 1u 3m 0
+    strcmp unchanged $curplot $before
+  end
   if $unchanged = 0
     echo "error: the AC analysis found no operating point at load $point"
     set ok = 0
