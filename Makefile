@@ -54,7 +54,8 @@ clean:
 # Crossing and mismatch runs, by hand
 # ------------------------------------------------------------------------------
 # Each run keeps its folder under build/crossings or build/mismatch. figures.csv
-# there holds every "name = number" line of every run, and commit the checkout.
+# there holds every "name = number" line of every run, and commit (BENCH.commit
+# under build/crossings) the commit that was checked out.
 
 CROSSINGS        := signoff/crossings.toml
 CROSSING_CORNERS := ss_cold_1v5,ss_cold_3v3,ff_hot_1v5,ff_hot_3v3,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_bcs,ff_cold_passives_wcs
@@ -66,20 +67,19 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 .PHONY: crossings mismatch compare
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
+# One bench can be run again alone (make crossings CROSSING_BENCHES=trim); each
+# keeps the commit it ran at in build/crossings/BENCH.commit.
+CROSSING_BENCHES ?= ptat_block vref_block pass_block trim loop erramp_block
+
 crossings:
-	@rm -rf build/crossings; mkdir -p build/crossings; git rev-parse HEAD > build/crossings/commit; \
-	status=0; \
-	for bench in ptat_block vref_block pass_block trim; do \
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench"; \
-	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 3 \
+	  git rev-parse HEAD > build/crossings/$$bench.commit; \
+	  at=""; [ $$bench = loop ] && at="--at iload=0,20u --at esr=0.1"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) $$at -j 3 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 	done; \
-	echo loop; \
-	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) --at iload=0,20u --at esr=0.1 -j 2 \
-	  --out build/crossings/loop > build/crossings/loop.txt 2>&1 || status=1; \
-	echo erramp_block; \
-	signoff sim $(CROSSINGS) erramp_block --corner $(CROSSING_CORNERS) -j 3 \
-	  --out build/crossings/erramp_block > build/crossings/erramp_block.txt 2>&1 || status=1; \
 	$(call FIGURES,build/crossings); \
 	grep -h -i 'error\|fail' build/crossings/*.txt; exit $$status
 

@@ -56,11 +56,14 @@ def test_corner_table_marks_a_run_without_figures_failed():
 
 
 def test_read_commit_rejects_text(tmp_path):
-    (tmp_path / "commit").write_text("not a commit\n")
+    path = tmp_path / "trim.commit"
+    path.write_text("not a commit\n")
     with pytest.raises(RecordError):
-        crossings.read_commit(tmp_path)
-    (tmp_path / "commit").write_text("0123456789abcdef0123456789abcdef01234567\n")
-    assert crossings.read_commit(tmp_path).startswith("0123")
+        crossings.read_commit(path)
+    path.write_text("0123456789abcdef0123456789abcdef01234567\n")
+    assert crossings.read_commit(path).startswith("0123")
+    with pytest.raises(RecordError):
+        crossings.read_commit(tmp_path / "missing.commit")
 
 
 def test_corner_table_marks_a_run_missing_one_figure_failed():

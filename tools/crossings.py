@@ -124,8 +124,8 @@ def read_figures(path):
     return runs
 
 
-def read_commit(folder):
-    path = Path(folder) / "commit"
+def read_commit(path):
+    path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing")
     commit = path.read_text().strip()
@@ -211,7 +211,9 @@ def record(build):
     crossings = read_figures(build / "crossings/figures.csv")
     mismatch = read_figures(build / "mismatch/figures.csv")
     compare = read_figures(build / "compare/figures.csv")
-    commits = {name: read_commit(build / name) for name in ("crossings", "mismatch", "compare")}
+    commits = {name: read_commit(build / name / "commit") for name in ("mismatch", "compare")}
+    benches = [bench for bench, _, _ in BLOCKS] + ["loop", "trim"]
+    bench_commits = {bench: read_commit(build / "crossings" / f"{bench}.commit") for bench in benches}
     corners = corner_names()
     names = [corner["name"] for corner in corners]
     failures = []
@@ -228,11 +230,15 @@ The regulator's rows are judged at three corners (tt at 1.8 V and 27 C, slow_col
 1 Crossing corners
 ------------------
 
-The crossing runs (make crossings, configuration signoff/crossings.toml) simulate the schematics of all five blocks at the following corners. They were made at commit {commits['crossings']}.
+The crossing runs (make crossings, configuration signoff/crossings.toml) simulate the schematics of all five blocks at the following corners.
 
 """)
     out.append(table("Crossing corners", ["corner", "process", "VIN (V)", "temperature (C)", "passives"],
                      [describe(corner) for corner in corners]))
+
+    out.append("\nEach bench ran at the commit below.\n\n")
+    out.append(table("Commits of the crossing runs", ["bench", "commit"],
+                     [[bench, bench_commits[bench]] for bench in benches]))
 
     out.append("\n2 Block figures\n---------------\n\n"
                "Each block bench drives its block from the real upstream blocks. A cell marked failed "

@@ -94,7 +94,8 @@ set ok = 1
 * the end of a 3 ms transient (optran). Without the output capacitor that settles
 * the bias lines and the gate. An AC run whose transient stops (no new plot) is run
 * once more with half the step, as the command benches retry a stopped transient.
-optran 0 0 0 1u 3m 0
+* A 1 us step stopped at tt with erramp extracted.
+optran 0 0 0 0.5u 3m 0
 
 * --- Loads: divider only, 1 uA and 20 uA --------------------------------------
 foreach point 0 1u 20u
@@ -177,11 +178,11 @@ foreach point 0 1u 20u
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
   if $unchanged = 0
-    optran 0 0 0 0.5u 3m 0
+    optran 0 0 0 0.25u 3m 0
     reset
     alter Vdelta dc = $delta_s
     ac dec 40 1 1g
-    optran 0 0 0 1u 3m 0
+    optran 0 0 0 0.5u 3m 0
     strcmp unchanged $curplot $before
   end
   if $unchanged = 0
@@ -208,11 +209,11 @@ foreach point 0 1u 20u
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
   if $unchanged = 0
-    optran 0 0 0 0.5u 3m 0
+    optran 0 0 0 0.25u 3m 0
     reset
     alter Vdelta dc = $delta_s
     ac dec 40 1 1g
-    optran 0 0 0 1u 3m 0
+    optran 0 0 0 0.5u 3m 0
     strcmp unchanged $curplot $before
   end
   if $unchanged = 0
