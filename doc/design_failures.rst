@@ -74,7 +74,7 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    In a clean run the initial operating point of several transients (the trim search at slow_cold, the PD bench at 70 C) failed, and ngspice's fallback stopped with "timestep too small" before the first time point. Every transient now starts from zero with uic, with the supply charging the input capacitor through its source resistance, as at power-on. A transient that still stops is run once more with a 1 us maximum step.
 
 5.4 Stalls of the erramp block bench
-   After the pedestal and bleed became stacks of four devices, the erramp block bench stopped making progress in its wake-up transient at slow_cold. That transient started live with uic, so ngspice began from its own transient operating point of another bench state, in which some internal nodes sat above VIN, and the PD edge then held the time step below 1 ns. The wake-up transient now starts in PD, whose operating point has no dead state, and runs after the load points, so a stall leaves the load figures printed. In development runs with the core extracted it still stalls at slow_cold about 100 us after PD release, when the PTAT starts, with gear or trapezoidal integration, reltol 1e-3 or a 50 ns maximum step. With erramp extracted, the optran operating point of the AC runs at tt also failed, and the bench went on with the vectors of the previous analysis. The bench now fails when an AC analysis makes no new plot. Both stay open in signoff/pending, and the regulator's own wake-up and loop benches, which run in CI at the three corners, are not affected.
+   After the pedestal and bleed became stacks of four devices, the erramp block bench stopped making progress in its wake-up transient at slow_cold. That transient started live with uic, so ngspice began from its own transient operating point of another bench state, in which some internal nodes sat above VIN, and the PD edge then held the time step below 1 ns. The wake-up transient now starts in PD, whose operating point has no dead state, and runs after the load points, so a stall leaves the load figures printed. In development runs with the core extracted it still stalls at slow_cold about 100 us after PD release, when the PTAT starts, with gear or trapezoidal integration, reltol 1e-3 or a 50 ns maximum step, and it did not finish at fast_hot either. At that moment the internal nodes of the gate diode, which sat below the gate since PD, swing up toward VIN within 1 us. With erramp extracted, the optran operating point of the AC runs at tt also failed with a 1 us step, and the bench went on with the vectors of the previous analysis. The bench now takes a 0.5 us step, runs an AC analysis that makes no new plot once more with 0.25 us, and fails if it still makes none. The wake-up stall stays open in signoff/pending. The regulator's own wake-up and loop benches ran at the three corners in CI without it.
 
 6 Repairs of the first build
 ----------------------------

@@ -68,7 +68,7 @@ LOOP = [
     ("phase_margin_deg", "worst (deg)", "{:.1f}"),
 ]
 
-LOOP_FOLDER = "_esr=0.1_iload={load}"
+LOOP_FOLDER = "_esr_0.1_iload_{load}"
 
 TRIM = [
     ("trim_code",           "code",               "{:.0f}"),
@@ -91,7 +91,7 @@ DRAWN = [
                     ("block_na", "block current (nA)", "{:.2f}")]),
     ("vref_block", [("vref_v", "VREF (V)", "{:.5f}"), ("vref_tc_ppm", "VREF drift (ppm/K)", "{:.1f}"),
                     ("wake_us", "VREF wake-up (us)", "{:.0f}")]),
-    ("erramp_block", [("gain_1u", "gain at 1 uA", "{:.0f}"), ("pa_hz_0", "amplifier pole at 0 (Hz)", "{:.4g}"),
+    ("erramp_block", [("gain_1u", "gain at 1 uA", "{:.2f}"), ("pa_hz_0", "amplifier pole at 0 (Hz)", "{:.4g}"),
                       ("pa_hz_20u", "amplifier pole at 20 uA (Hz)", "{:.4g}"),
                       ("offset_mv_1u", "offset at 1 uA (mV)", "{:.3f}"), ("twake_us", "wake-up (us)", "{:.0f}")]),
 ]
@@ -250,7 +250,7 @@ The crossing runs (make crossings, configuration signoff/crossings.toml) simulat
 
     out.append("3 Loop\n------\n\nThe loop bench runs at 0 and 20 uA with 0.1 Ohm of ESR and prints the phase margin "
                "of codes 0, 4 and 7.\n\n")
-    for load, load_text in (("0", "no load"), ("20u", "20 uA")):
+    for load, load_text in (("0.0", "no load"), ("20u", "20 uA")):
         paths = {corner: f"loop/spec/loop/{corner}{LOOP_FOLDER.format(load=load)}" for corner in names}
         out.append(corner_table(f"Loop at {load_text}", f"loop at {load_text}", crossings, paths, names, LOOP, failures))
         out.append("\n")

@@ -75,7 +75,7 @@ Further targets:
 | `make layout` | draws ptat, vref, erramp and the placed core into build/gds/ (layout/core.py) |
 | `make blocks` | runs the block benches of the PTAT, the reference, the error amplifier and the pass block at typical |
 | `make gmid` | writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff |
-| `make crossings` | runs the block benches, the loop and the trim at the crossing corners of signoff/crossings.toml (schematic) |
+| `make crossings` | runs the block benches, the loop and the trim at the crossing corners of signoff/crossings.toml (schematic); `CROSSING_BENCHES=trim` runs one bench again |
 | `make mismatch` | runs the trim with 30 mismatch samples at tt and slow_cold, core extracted |
 | `make compare` | runs the drawn cells' block benches at tt on schematic and extracted, and the psrr bench with and without its PTAT monitor |
 | `python3 tools/crossings.py` | writes doc/crossings.rst from the last three runs |
