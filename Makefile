@@ -81,7 +81,7 @@ crossings:
 	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1 || status=1; \
 	done; \
 	$(call FIGURES,build/crossings); \
-	grep -h -i 'error\|fail' build/crossings/*.txt; exit $$status
+	grep -h 'ngspice: \|command of bench' build/crossings/*.txt; exit $$status
 
 # trim with 30 mismatch samples at tt and slow_cold
 mismatch:
