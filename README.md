@@ -34,7 +34,7 @@ The macro has the ports below. PD and TRIM are CMOS inputs at input level with n
 
 ## Results
 
-The table gives the worst figure of each row over the corners of the limits file (tt at 1.8 V and 27 C, slow_cold ss at 1.5 V and 0 C, fast_hot ff at 3.3 V and 70 C) and, for the trim rows, over 10 mismatch samples at each corner. Every figure comes from one run of `bash .ci/run` in a clean clone with an empty HOME, at commit a5ffede, which took 12.5 minutes on 8 cores and 86 CPU-minutes of simulation. In that run ptat, vref and erramp were simulated extracted from their drawn layout, and bias and pass as schematics with wire loads. keireg_core ended SIGNOFF PASS (DRC, LVS and extraction of the three cells, core_startup 13.6 nA at slow_cold on the extracted PTAT), and keireg ended SIGNOFF OPEN: every binding row is met except model_agreement, whose model is not built. Both planted faults were caught.
+The table gives the worst figure of each row over the corners of the limits file (tt at 1.8 V and 27 C, slow_cold ss at 1.5 V and 0 C, fast_hot ff at 3.3 V and 70 C) and, for the trim rows, over 10 mismatch samples at each corner. Every figure comes from one run of `bash .ci/run` in a clean clone with an empty HOME, at commit a5ffede, which took 12.5 minutes on 8 cores and 86 CPU-minutes in all (user time, simulations included). In that run ptat, vref and erramp were simulated extracted from their drawn layout, and bias and pass as schematics with wire loads. keireg_core ended SIGNOFF PASS (DRC, LVS and extraction of the three cells, core_startup 13.6 nA at slow_cold on the extracted PTAT), and keireg ended SIGNOFF OPEN: every binding row is met except model_agreement, whose model is not built. Both planted faults were caught.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
