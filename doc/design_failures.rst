@@ -74,7 +74,7 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    In a clean run the initial operating point of several transients (the trim search at slow_cold, the PD bench at 70 C) failed, and ngspice's fallback stopped with "timestep too small" before the first time point. Every transient now starts from zero with uic, with the supply charging the input capacitor through its source resistance, as at power-on. A transient that still stops is run once more with a 1 us maximum step.
 
 5.4 Stalls of the erramp block bench
-   After the pedestal and bleed became stacks of four devices, the erramp block bench stopped making progress in its wake-up transient at slow_cold. That transient started live with uic, so ngspice began from its own transient operating point of another bench state, in which some internal nodes sat above VIN, and the PD edge then held the time step below 1 ns. The wake-up transient now starts in PD, whose operating point has no dead state, and runs after the load points, so a stall leaves the load figures printed. In development runs with the core extracted it still stalls at slow_cold about 100 us after PD release, when the PTAT starts, with gear or trapezoidal integration, reltol 1e-3 or a 50 ns maximum step, and it did not finish at fast_hot either. At that moment the internal nodes of the gate diode, which sat below the gate since PD, swing up toward VIN within 1 us. With erramp extracted, the optran operating point of the AC runs at tt also failed with a 1 us step, and the bench went on with the vectors of the previous analysis. The bench now takes a 0.5 us step, runs an AC analysis that makes no new plot once more with 0.25 us, and fails if it still makes none. The wake-up stall stays open in signoff/pending. The regulator's own wake-up and loop benches ran at the three corners in CI without it.
+   After the pedestal and bleed became stacks of four devices, the erramp block bench stopped making progress in its wake-up transient at slow_cold. That transient started live with uic, so ngspice began from its own transient operating point of another bench state, in which some internal nodes sat above VIN, and the PD edge then held the time step below 1 ns. The wake-up transient now starts in PD, whose operating point has no dead state, and runs after the load points, so a stall leaves the load figures printed. In development runs with the core extracted it still stalls at slow_cold about 100 us after PD release, when the PTAT starts, with gear or trapezoidal integration, reltol 1e-3 or a 50 ns maximum step, and it did not finish at fast_hot either. At that moment the internal nodes of the gate diode, which sat below the gate since PD, swing up toward VIN within 1 us. With erramp extracted, the optran operating point of the AC runs at tt also failed with a 1 us step, and the bench went on with the vectors of the previous analysis. The bench now takes a 0.5 us step and fails when an AC analysis makes no new plot. A retry inside the deck would not help, because signoff fails a deck bench on any error line of its log. The wake-up stall stays open in signoff/pending. The regulator's own wake-up and loop benches ran at the three corners in CI without it.
 
 6 Repairs of the first build
 ----------------------------
@@ -105,3 +105,5 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 7.2 Resistor body node
    Magic gives an rhigh over bare substrate the node of a nearby well as its body (VIN or PC in the PTAT). A p-well marker over the R_P row makes the bodies extract on VSS, as built and as in the schematic.
 
+7.3 Buried layer notch in the erramp well
+   When the pedestal and bleed became eight unit devices, the VIN well took an L shape, with the cascodes in a narrower arm. DRC failed rule NBL.b, because the kit derives a buried layer from the well and the arm left it a notch narrower than 1.5 um. The arm now shares its right edge with the rest of the well.

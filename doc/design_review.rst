@@ -82,7 +82,7 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R12
      - The shortest benches could not run at the crossings. The loop bench stopped with "timestep too small" at ff, 1.5 V, 70 C with no load, and the ptat block bench stopped at fast_hot.
      - medium
-     - Every block bench and the loop bench settle once and check their own settling. The ptat, vref and pass block benches run at the three corners with the core extracted, and the loop bench does so in CI. The erramp block bench retries an AC run whose operating point fails, starts its wake-up in PD and runs it last, but with the core extracted that transient did not finish at slow_cold and fast_hot in development runs (at slow_cold it stalls when the PTAT starts), so it stays open in signoff/pending (design failures, section 5.4).
+     - Every block bench and the loop bench settle once and check their own settling. The ptat, vref and pass block benches run at the three corners with the core extracted, and the loop bench does so in CI. The erramp block bench fails when an AC run finds no operating point, starts its wake-up in PD and runs it last, but with the core extracted that transient did not finish at slow_cold and fast_hot in development runs (at slow_cold it stalls when the PTAT starts), so it stays open in signoff/pending (design failures, section 5.4).
      - crossing runs (make crossings), recorded in the crossing record
    * - R13
      - The function and trim benches averaged the output over 1 ms, so a burst oscillation would have passed.

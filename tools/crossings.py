@@ -134,7 +134,7 @@ def read_commit(path):
     return commit
 
 
-def corner_names(config=ROOT / CROSSINGS):
+def crossing_corners(config=ROOT / CROSSINGS):
     with open(config, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
     return [corner for corner in corners if corner["name"] != "tt"]
@@ -214,7 +214,7 @@ def record(build):
     commits = {name: read_commit(build / name / "commit") for name in ("mismatch", "compare")}
     benches = [bench for bench, _, _ in BLOCKS] + ["loop", "trim"]
     bench_commits = {bench: read_commit(build / "crossings" / f"{bench}.commit") for bench in benches}
-    corners = corner_names()
+    corners = crossing_corners()
     names = [corner["name"] for corner in corners]
     failures = []
     out = []

@@ -92,9 +92,8 @@ set ok = 1
 
 * Newton's method finds the PTAT's dead state, so each AC run's operating point is
 * the end of a 3 ms transient (optran). Without the output capacitor that settles
-* the bias lines and the gate. An AC run whose transient stops (no new plot) is run
-* once more with half the step, as the command benches retry a stopped transient.
-* A 1 us step stopped at tt with erramp extracted.
+* the bias lines and the gate. An AC run whose transient stops makes no new plot,
+* which fails the bench. A 1 us step stopped at tt with erramp extracted.
 optran 0 0 0 0.5u 3m 0
 
 * --- Loads: divider only, 1 uA and 20 uA --------------------------------------
@@ -178,14 +177,6 @@ foreach point 0 1u 20u
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
   if $unchanged = 0
-    optran 0 0 0 0.25u 3m 0
-    reset
-    alter Vdelta dc = $delta_s
-    ac dec 40 1 1g
-    optran 0 0 0 0.5u 3m 0
-    strcmp unchanged $curplot $before
-  end
-  if $unchanged = 0
     echo "error: the AC analysis found no operating point at load $point"
     set ok = 0
   end
@@ -208,14 +199,6 @@ foreach point 0 1u 20u
   set before = $curplot
   ac dec 40 1 1g
   strcmp unchanged $curplot $before
-  if $unchanged = 0
-    optran 0 0 0 0.25u 3m 0
-    reset
-    alter Vdelta dc = $delta_s
-    ac dec 40 1 1g
-    optran 0 0 0 0.5u 3m 0
-    strcmp unchanged $curplot $before
-  end
   if $unchanged = 0
     echo "error: the AC analysis found no operating point at load $point"
     set ok = 0
