@@ -5,10 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/keireg.toml
 CONFIGS := signoff/keireg_core.toml signoff/keireg.toml
-BENCHES := function trim linestep startup line iq pd wakeup loop load psrr
-BLOCKS  := ptat_block vref_block erramp_block pass_block
+BENCHES := function trim linestep startup line iq pd wakeup loop load psrr model
+BLOCKS  := ptat_block vref_block erramp_block pass_block transfer_block
 
-.PHONY: all gmid sim blocks layout test pytest signoff clean
+.PHONY: all gmid model sim typical blocks layout test pytest signoff clean
 
 all: test
 
@@ -22,21 +22,39 @@ gmid:
 layout:
 	$(PYTHON) layout/core.py --out build/gds
 
-# whole regulator at typical
-sim:
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Verilog-A model, loaded by every simulation of the configuration
+model: build/keireg.osdi
+
+build/keireg.osdi: model/keireg.va
+	@mkdir -p build
+	openvaf model/keireg.va -o $@
+
+# the regulator doing its job at typical: trim, PD release, load and VIN steps
+sim: model
+	signoff sim $(CONFIG) function --corner tt
+
+# every regulator bench at typical, a line each as it finishes
+typical: model
+	@mkdir -p build/typical; status=0; \
+	for bench in $(BENCHES); do \
+	  start=$$(date +%s); \
+	  if signoff sim $(CONFIG) $$bench --corner tt --out build/typical/$$bench > build/typical/$$bench.txt 2>&1; \
+	  then verdict=done; else verdict=failed; status=1; fi; \
+	  echo "$$bench $$verdict in $$(( $$(date +%s) - start )) s"; \
+	  grep -v '^Not a sign-off' build/typical/$$bench.txt | sed 's/^/  /'; \
+	done; exit $$status
 
 # block benches at typical
-blocks:
+blocks: model
 	@for bench in $(BLOCKS); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # what CI runs: every configuration, then the pending list whatever the verdict
-test: pytest layout
-	@status=0; for config in $(CONFIGS); do \
+# The commit is kept for the datasheet's naming of the run; nothing checks it.
+test: pytest layout model
+	@git rev-parse HEAD > build/signoff.commit 2>/dev/null || rm -f build/signoff.commit; \
+	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -64,7 +82,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
 	done > $(1)/figures.csv
 
-.PHONY: crossings mismatch compare
+.PHONY: crossings mismatch compare curves plots
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
 # One bench can be run again alone (make crossings CROSSING_BENCHES=trim); each
@@ -84,7 +102,7 @@ crossings:
 	grep -h 'ngspice: \|command of bench' build/crossings/*.txt; exit $$status
 
 # trim with 30 mismatch samples at tt and slow_cold
-mismatch:
+mismatch: model
 	@rm -rf build/mismatch; mkdir -p build/mismatch; git rev-parse HEAD > build/mismatch/commit; \
 	status=0; \
 	for corner in tt slow_cold; do \
@@ -95,7 +113,7 @@ mismatch:
 	$(call FIGURES,build/mismatch); exit $$status
 
 # drawn cells at tt, schematic against extracted, and psrr without the PTAT monitor
-compare:
+compare: model
 	@rm -rf build/compare; mkdir -p build/compare; git rev-parse HEAD > build/compare/commit; \
 	status=0; \
 	for bench in ptat_block vref_block erramp_block; do \
@@ -109,3 +127,17 @@ compare:
 	signoff sim $(CONFIG) monitor --corner tt,slow_cold,fast_hot -j 3 --out build/compare/monitor \
 	  > build/compare/monitor.txt 2>&1 || status=1; \
 	$(call FIGURES,build/compare); exit $$status
+
+# ------------------------------------------------------------------------------
+# Typical curves
+# ------------------------------------------------------------------------------
+
+# curves at tt, data in build/curves/spec/curves/tt; the model bench at tt adds
+# the model's output against VIN
+curves: model
+	signoff sim $(CONFIG) curves --corner tt --out build/curves
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+# PNG figures of the last curves run into doc/
+plots:
+	$(PYTHON) tools/plots.py --run build/curves/spec/curves/tt --out doc

@@ -68,7 +68,7 @@ Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GA
 .control
 set num_threads=1
 option reltol=1e-4 method=gear noinit
-save i(Vout) i(Vtail) i(Vpass_in) i(Vmon) i(Vsink) v(GATE) v(FB) v(VIN) v(VOUT) v(PDB) v(PDI)
+save i(Vout) i(Vtail) i(Vtail_bias) i(Vpass_in) i(Vmon) i(Vsink) v(GATE) v(FB) v(VIN) v(VOUT) v(PDB) v(PDI)
 tran 1u 4700u 0 1u uic
 
 * --- Design values ------------------------------------------------------------
@@ -88,6 +88,7 @@ let sink_20 = -1e30
 let sink_w  = -1e30
 let sink_0  = -1e30
 let tail_1  = -1e30
+let tail_b  = -1e30
 let tail_20 = -1e30
 let tail_w  = -1e30
 let gate_20 = -1e30
@@ -102,6 +103,7 @@ meas tran ip       avg i(Vmon)     from=500u  to=600u  > /dev/null
 meas tran out_1    avg i(Vout)     from=500u  to=600u  > /dev/null
 meas tran sink_1   avg i(Vsink)    from=500u  to=600u  > /dev/null
 meas tran tail_1   avg i(Vtail)    from=500u  to=600u  > /dev/null
+meas tran tail_b   avg i(Vtail_bias) from=500u to=600u > /dev/null
 meas tran out_20   avg i(Vout)     from=900u  to=1000u > /dev/null
 meas tran sink_20  avg i(Vsink)    from=900u  to=1000u > /dev/null
 meas tran tail_20  avg i(Vtail)    from=900u  to=1000u > /dev/null
@@ -137,12 +139,20 @@ meas tran fb_5 avg v(FB) from=3370u to=3400u > /dev/null
 meas tran fb_6 avg v(FB) from=3720u to=3750u > /dev/null
 meas tran fb_7 avg v(FB) from=4070u to=4100u > /dev/null
 
+* Rise of the pass current on the 1 to 20 uA sink step, read as one time constant
+let rise_low  = out_1 + 0.1*(out_20 - out_1)
+let rise_high = out_1 + 0.9*(out_20 - out_1)
+let t_low  = -1
+let t_high = -1
+meas tran t_low  when i(Vout)=$&rise_low  rise=1 from=600u to=1000u > /dev/null
+meas tran t_high when i(Vout)=$&rise_high rise=1 from=600u to=1000u > /dev/null
+
 let ok = (ip gt 1e-9)*(out_1 gt -1e29)*(out_20 gt -1e29)*(out_w gt -1e29)*(out_0 gt -1e29)
 let ok = ok*(sink_1 gt 0)*(sink_20 gt 0)*(sink_w gt 0)*(sink_0 gt 0)
-let ok = ok*(out_pd gt -1e29)*(tail_1 gt -1e29)*(tail_20 gt -1e29)*(tail_w gt -1e29)
+let ok = ok*(out_pd gt -1e29)*(tail_b gt 0)*(tail_1 gt -1e29)*(tail_20 gt -1e29)*(tail_w gt -1e29)
 let ok = ok*(gate_20 gt -1e29)*(gate_w gt -1e29)*(vin_set gt -1e29)*(vout_set gt 1)*(in_pd gt -1e29)
 let ok = ok*(in_pd0 gt -1e29)*(gate_pd gt -1e29)*(vin_pd gt -1e29)*(fb_0 gt 0.1)*(fb_1 gt 0.1)*(fb_2 gt 0.1)
-let ok = ok*(fb_3 gt 0.1)*(fb_4 gt 0.1)*(fb_5 gt 0.1)*(fb_6 gt 0.1)*(fb_7 gt 0.1)
+let ok = ok*(t_low gt 0)*(t_high gt t_low)*(fb_3 gt 0.1)*(fb_4 gt 0.1)*(fb_5 gt 0.1)*(fb_6 gt 0.1)*(fb_7 gt 0.1)
 if ok lt 0.5
   echo "pass bench: a measure failed or the PTAT core stayed off"
   quit 1
@@ -164,12 +174,14 @@ let wake_ua      = pass_w*1e6
 let sense_1ua    = pass_1/tail_1
 let tail_20ua_ip = tail_20/ip
 let limit_ip     = tail_w/ip
+let tail_bias_ip = tail_b/ip
 let vsg_20ua_v   = vin_set - gate_20
 let gate_wake_v  = gate_w
 let divider_na   = -out_pd*1e9
 let pd_na        = in_pd*1e9
 let pd_vout0_na  = in_pd0*1e9
 let pd_gate_mv   = (vin_pd - gate_pd)*1e3
+let gate_tau_us  = (t_high - t_low)/ln(9)*1e6
 
 let ratio_0 = fb_0/vout_set
 let ratio_1 = fb_1/vout_set
@@ -198,12 +210,14 @@ print wake_ua
 print sense_1ua
 print tail_20ua_ip
 print limit_ip
+print tail_bias_ip
 print vsg_20ua_v
 print gate_wake_v
 print divider_na
 print pd_na
 print pd_vout0_na
 print pd_gate_mv
+print gate_tau_us
 print ratio_0
 print ratio_1
 print ratio_2

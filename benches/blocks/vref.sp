@@ -13,8 +13,8 @@ keireg vref block bench
 .param gate_drop = 0.5
 
 * --- Supply -------------------------------------------------------------------
-* VIN sits at the corner's vdd until 2000 us, then steps to 1.5 V and 3.3 V.
-Vsupply   vin_src    0      PWL(0 {vdd} 2000u {vdd} 2100u 1.5 2600u 1.5 2700u 3.3)
+* VIN sits at the corner's vdd until 2000 us, then steps to 1.5, 2.4 and 3.3 V.
+Vsupply   vin_src    0      PWL(0 {vdd} 2000u {vdd} 2100u 1.5 2600u 1.5 2700u 2.4 3200u 2.4 3300u 3.3)
 Rsupply   vin_src    VIN    10
 Cvin      VIN        0      100p
 
@@ -46,12 +46,13 @@ option reltol=1e-4 method=gear noinit
 save v(VREF) v(VIN) v(xvref.ctat) i(Vvref_in)
 
 * --- Corner temperature -------------------------------------------------------
-tran 0.5u 3200u 0 1u uic
+tran 0.5u 3800u 0 1u uic
 let m_vref   = -1e30
 let m_vpd    = -1e30
 let m_vfinal = -1e30
 let m_iblock = -1e30
 let m_vlow   = -1e30
+let m_vmid   = -1e30
 let m_vhigh  = -1e30
 let m_lvmax  = -1e30
 let m_ipd    = -1e30
@@ -61,8 +62,9 @@ meas tran m_vpd    avg v(VREF)       from=1080u to=1100u  > /dev/null
 meas tran m_ipd    avg i(Vvref_in)   from=1080u to=1100u  > /dev/null
 meas tran m_vfinal avg v(VREF)       from=1980u to=2000u  > /dev/null
 meas tran m_vlow   avg v(VREF)       from=2580u to=2600u > /dev/null
-meas tran m_vhigh  avg v(VREF)       from=3180u to=3200u > /dev/null
-meas tran m_lvmax  max v(xvref.ctat) from=0     to=3200u > /dev/null
+meas tran m_vmid   avg v(VREF)       from=3180u to=3200u > /dev/null
+meas tran m_vhigh  avg v(VREF)       from=3780u to=3800u > /dev/null
+meas tran m_lvmax  max v(xvref.ctat) from=0     to=3800u > /dev/null
 let late    = (abs(v(VREF) - m_vfinal) gt 0.01*m_vfinal)*(time gt 1100u)*(time lt 2000u)
 let m_twake = vecmax(late*time)
 set s_vref   = "$&m_vref"
@@ -70,6 +72,7 @@ set s_vpd    = "$&m_vpd"
 set s_vfinal = "$&m_vfinal"
 set s_iblock = "$&m_iblock"
 set s_vlow   = "$&m_vlow"
+set s_vmid   = "$&m_vmid"
 set s_vhigh  = "$&m_vhigh"
 set s_lvmax  = "$&m_lvmax"
 set s_twake  = "$&m_twake"
@@ -99,7 +102,7 @@ set s_v70 = "$&m_vt"
 * VREF at 1 ms and again at 2 ms, after the second wake-up, must agree within
 * 1 mV, or the first figure was taken before VREF settled.
 let ok = ($s_vref gt 0.2)*($s_vpd gt -1e29)*($s_vfinal gt 0.2)*($s_iblock gt 1e-9)
-let ok = ok*($s_vlow gt 0.2)*($s_vhigh gt 0.2)*($s_lvmax gt -1e29)*($s_ipd gt -1e29)*($s_twake gt 1100u)
+let ok = ok*($s_vlow gt 0.2)*($s_vmid gt 0.2)*($s_vhigh gt 0.2)*($s_lvmax gt -1e29)*($s_ipd gt -1e29)*($s_twake gt 1100u)
 let ok = ok*($s_v0 gt 0.2)*($s_v27 gt 0.2)*($s_v70 gt 0.2)*(abs($s_vref - $s_vfinal) lt 1m)
 if ok lt 0.5
   echo "vref bench: a measure failed, the reference stayed off or had not settled"
@@ -110,6 +113,9 @@ let vref_v                  = $s_vref
 let vref_error_pct          = ($s_vref - 0.5)/0.5*100
 let vref_tc_ppm             = ($s_v70 - $s_v0)/(70*$s_v27)*1e6
 let vref_vin_slope_mv_per_v = ($s_vhigh - $s_vlow)/1.8*1000
+let vref_1v5_v              = $s_vlow
+let vref_2v4_v              = $s_vmid
+let vref_3v3_v              = $s_vhigh
 let vref_0c_v               = $s_v0
 let vref_27c_v              = $s_v27
 let vref_70c_v              = $s_v70
@@ -122,6 +128,9 @@ print vref_v
 print vref_error_pct
 print vref_tc_ppm
 print vref_vin_slope_mv_per_v
+print vref_1v5_v
+print vref_2v4_v
+print vref_3v3_v
 print vref_0c_v
 print vref_27c_v
 print vref_70c_v

@@ -14,3 +14,12 @@ Inputs written for the measurement tests.
 | figures_good.csv | three rows of a make target's figures.csv (run folder, figure, value) |
 | figures_short_row.csv | a figures.csv whose second row has no value |
 | figures_nan.csv | a figures.csv holding nan |
+| curves_run/ | a curves run folder made by a short numpy script: run.txt, VOUT against VIN rising 2 mV/V from 1.5 to 3.3 V through 1.206, 1.203 and 1.197 V at 1.8 V for 0, 1 and 20 uA, first-order wake-ups, single-pole (0 uA, 1000 with a 10 Hz pole) and two-pole (10 Hz and 10 kHz) loop gains, a rejection of 60 dB falling above 1 kHz, and VOUT over 0 to 70 C |
+| curves_model/ | a model VOUT against VIN for 1 uA only, 0.5 mV above the run's curve |
+| curves_no_commit/ | a run.txt without its commit line |
+| curves_garbled.csv | a VOUT against VIN table with a value that is not a number |
+| curves_nan.csv | the same table holding nan |
+| curves_short_row.csv | the same table with a row of one value |
+| curves_swapped_header.csv | the same table with its two columns named in the wrong order |
+| transfer_block_good.txt | the figure lines of one transfer block run at tt (extracted core), FB steps at 0, 1 and 20 uA and three supplies |
+| transfer_block_garbled.txt | the same lines with one step missing and the on-resistance not a number |
