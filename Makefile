@@ -82,7 +82,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
 	done > $(1)/figures.csv
 
-.PHONY: crossings mismatch compare curves plots
+.PHONY: crossings mismatch compare curves plots datasheet harvester
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
 # One bench can be run again alone (make crossings CROSSING_BENCHES=trim); each
@@ -141,3 +141,22 @@ curves: model
 # PNG figures of the last curves run into doc/
 plots:
 	$(PYTHON) tools/plots.py --run build/curves/spec/curves/tt --out doc
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# doc/datasheet.rst and the README's results from the last make test
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+# ------------------------------------------------------------------------------
+# Harvester cycle
+# ------------------------------------------------------------------------------
+
+# charge-and-PD cycle on the model at tt, record and figure into doc/
+harvester: model
+	@rm -rf build/harvester; status=0; \
+	signoff sim $(CONFIG) harvester --corner tt --out build/harvester || status=1; \
+	$(PYTHON) tools/harvester.py --record build/harvester/spec/harvester/tt --doc doc || status=1; \
+	exit $$status

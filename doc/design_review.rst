@@ -52,8 +52,8 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R7
      - The model's parameters saw VIN only through the pass device's ro, so the plan's own 3 mV/V line figure used most of the 5 mV model allowance.
      - medium
-     - The model takes VREF against VIN, the OTA offset against VIN, the VREF temperature slope and the headroom knee from the block benches at the same corner.
-     - model bench (row model_agreement); the model is not built yet and stands in signoff/pending
+     - The model takes VREF against VIN and temperature from the vref block bench, the FB step against load and VIN and the pass device's dropout from the transfer block bench, and K, the tail and its limit from the pass block bench, all at the same corner in the same command. The reference's own headroom below 1.5 V is not modelled, so the model holds from 1.5 V up.
+     - model bench (row model_agreement), which also prints the error at 1.5 and at 3.3 V
    * - S1
      - At fast_hot with no load the lv NMOS driver cannot turn off. It leaks about 1.6 nA at zero gate voltage, which the pass device mirrors to about 0.8 uA against a 74 nA divider, so VOUT leaves regulation and climbs slowly towards VIN.
      - high

@@ -56,7 +56,7 @@ module keireg(VIN, VOUT, VSS, PD, TRIM2, TRIM1, TRIM0);
     parameter real trip       = 0.5;
     parameter real vlogic     = 0.02 from (0:inf);
 
-    real vin, vout, vsd, tc, dv, vref, beta, fb, down, enable;
+    real vin, vout, vsd, tc, dv, vref, beta, fb, width, down, enable;
     real b2, b1, b0, isense, tail, drive, target, ip, tau, ieps;
 
     analog function real smooth_min;
@@ -78,10 +78,13 @@ module keireg(VIN, VOUT, VSS, PD, TRIM2, TRIM1, TRIM0);
         ieps = 1e-12;
 
         // pins at input level
-        down = level(V(PD, VSS), trip * vin, vlogic);
-        b2   = level(V(TRIM2, VSS), trip * vin, vlogic);
-        b1   = level(V(TRIM1, VSS), trip * vin, vlogic);
-        b0   = level(V(TRIM0, VSS), trip * vin, vlogic);
+        // The switching width scales with VIN, so a pin tied to VIN still reads high
+        // while a storage capacitor charges from empty.
+        width = vlogic * abs(vin) / 1.8 + 1e-4;
+        down  = level(V(PD, VSS), trip * vin, width);
+        b2    = level(V(TRIM2, VSS), trip * vin, width);
+        b1    = level(V(TRIM1, VSS), trip * vin, width);
+        b0    = level(V(TRIM0, VSS), trip * vin, width);
 
         // trimmed reference over the tap ratio
         tc   = $temperature - `P_CELSIUS0 - 27;
@@ -94,9 +97,10 @@ module keireg(VIN, VOUT, VSS, PD, TRIM2, TRIM1, TRIM0);
         fb   = beta * vout;
 
         // bias start after PD release
+        // The states carry nanoamps, so that their charge stays well above chgtol.
         enable = V(bias);
-        I(bias) <+ (enable - (1 - down)) / (tau_start * (1 - down) + tau_stop * down);
-        I(bias) <+ ddt(V(bias));
+        I(bias) <+ 1e-9 * (enable - (1 - down)) / (tau_start * (1 - down) + tau_stop * down);
+        I(bias) <+ 1e-9 * ddt(V(bias));
 
         // amplifier with adaptive tail, into the pass device through K
         // The sense copy is squeezed by its series limit rather than clipped.
@@ -110,8 +114,8 @@ module keireg(VIN, VOUT, VSS, PD, TRIM2, TRIM1, TRIM0);
 
         // gate pole, speeding up with the current; PD's switch pulls the gate fast
         tau = qgate / (abs(ip) / k + ieps + down * 1e-6);
-        I(pass) <+ (V(pass) - target * 1e6) / tau;
-        I(pass) <+ ddt(V(pass));
+        I(pass) <+ 1e-9 * (V(pass) - target * 1e6) / tau;
+        I(pass) <+ 1e-9 * ddt(V(pass));
 
         // output: pass current with its channel-length term, divider, own supply current
         I(VIN, VOUT) <+ ip * (1 + (vsd - vsd_k) / vearly);

@@ -250,10 +250,15 @@ end
 * It runs last, so a stall leaves the load figures printed.
 * The driver's current is what the amplifier draws from GATE, and the tail is
 * measured, so the ratio of the two shows whether the whole tail reaches the driver.
+* At reltol 1e-4 this transient stalled about 100 us after PD release at slow_cold
+* and fast_hot with the core extracted, and at the cold crossings, while the gate
+* diode's inner nodes swung toward VIN. Its figures are currents read to a few
+* percent, so it runs at reltol 1e-3, set after the reset, which restores the header's.
 alterparam wake = 1
 alterparam live = 1
 alterparam servo = 0
 reset
+option reltol=1e-3
 save i(Vgate) i(Vmon) i(Vtail) i(Vbias_in) i(Verr_in) v(TAIL) v(NCAS) v(GATE) v(xerr.drive) v(xerr.driver_top) v(xerr.driver_mid) v(xerr.diode_mid) v(xerr.mirror) v(xerr.mirror_mid) v(xerr.output_mid) v(xbias.ncas_low) v(xbias.ncas_lmid)
 tran 0.2u 1000u 0 0.2u
 let lv = max(max(max(v(xerr.drive), v(xerr.driver_top)), max(v(xerr.driver_mid), v(xerr.diode_mid))), max(max(v(xerr.mirror), v(xerr.mirror_mid)), max(v(xerr.output_mid), max(v(xbias.ncas_low), v(xbias.ncas_lmid)))))

@@ -1,0 +1,1 @@
+* erramp, extracted by Magic

@@ -1,0 +1,1 @@
+* ptat, extracted by Magic

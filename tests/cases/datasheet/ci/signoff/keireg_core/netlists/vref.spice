@@ -1,0 +1,1 @@
+* vref, extracted by Magic

@@ -23,3 +23,11 @@ Inputs written for the measurement tests.
 | curves_swapped_header.csv | the same table with its two columns named in the wrong order |
 | transfer_block_good.txt | the figure lines of one transfer block run at tt (extracted core), FB steps at 0, 1 and 20 uA and three supplies |
 | transfer_block_garbled.txt | the same lines with one step missing and the on-resistance not a number |
+| datasheet/ | a small project tree and CI run for the datasheet generator, described in its own README |
+| harvester_cycle.dat | harvester bench wrdata layout, six vectors over 10 s, made by a short numpy script: VIN 2 V, PD released at 2, 6 and 8.5 s and asserted at 4.5 and 7.5 s, VOUT rising as 1.2 V (1 - exp(-t/10 ms)) after each release (2% settling 39.12 ms), 1 uA base load with 20 uA bursts at 2.5, 3.5 and 6.5 s dipping VOUT by 10, 20 and 15 mV and one at 8.51 s dipping 30 mV during wake-up, input current 0.3 uA above the load while released, so the cycles draw 7.25 and 3.95 uC and lose 0.75 and 0.45 uC |
+| harvester_garbled.dat | the first 80 rows of that file with a time that is not a number |
+| harvester_five_vectors.dat | the first 80 rows with the harvester vector left out |
+| harvester_run/ | run.txt and figures.txt of a harvester run whose figures are those of harvester_cycle.dat |
+| harvester_failed/ | run.txt and failure.txt of a harvester run that stopped with timestep too small |
+| harvester_no_commit/ | the same run record without its commit line |
+| harvester_figures_garbled/ | the same run record with regulation_s not a number |

@@ -1,0 +1,13 @@
+# Datasheet test case
+
+A small project tree for tests/test_datasheet.py. signoff/ holds trimmed copies of the configurations and limits (six keireg rows with two mismatch samples, and the drawn core row) and a short pending list. ci/ stands in for the build folder of a CI run, named so because git ignores build/. For the same reason the bench logs are kept as NAME.log.txt, and the test renames them in its copy of the tree.
+
+| File | Contents |
+|---|---|
+| ci/signoff.commit | a placeholder commit, 0123456789abcdef0123456789abcdef01234567 |
+| ci/signoff/keireg/spec/values.csv, table.md | rows of a real CI run of keireg, cut to samples 4 and 9 (vout_trimmed_min) and 1 and 6 (untrimmed_spread), so the least and greatest values stay those of the full run; the model_agreement lines are written for the test |
+| ci/signoff/keireg/spec/trim/*/trim_search.log.txt | the Circuit, analysis and vout_code lines of six real trim searches |
+| ci/signoff/keireg/spec/model/*/command.log.txt | model bench output written for the test, not simulated |
+| ci/signoff/keireg/report.json | the real report cut to a few checks, items and notes |
+| ci/signoff/keireg_core/ | the real drawn core run: values.csv, table.md and report.json cut to the drc, lvs, pex, lef, spec and faults checks |
+| ci/signoff/*/netlists/*.spice | title lines only, named as signoff names extracted and schematic netlists |
