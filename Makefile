@@ -82,7 +82,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
 	done > $(1)/figures.csv
 
-.PHONY: crossings mismatch compare curves plots datasheet harvester
+.PHONY: crossings mismatch compare curves plots datasheet harvester pins
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
 # One bench can be run again alone (make crossings CROSSING_BENCHES=trim); each
@@ -160,3 +160,15 @@ harvester: model
 	signoff sim $(CONFIG) harvester --corner tt --out build/harvester || status=1; \
 	$(PYTHON) tools/harvester.py --record build/harvester/spec/harvester/tt --doc doc || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Pin bench
+# ------------------------------------------------------------------------------
+
+# PD and TRIM pin bench at the three corners, and its record
+pins: model
+	@status=0; signoff sim $(CONFIG) pins --corner tt,slow_cold,fast_hot -j 2 --out build/pins > build/pins.txt 2>&1 || status=1; \
+	git rev-parse HEAD > build/pins/commit; \
+	git diff --quiet HEAD -- circuits benches tools || echo "with uncommitted changes in circuits, benches or tools" >> build/pins/commit; \
+	grep -h 'command of bench' build/pins.txt; \
+	$(PYTHON) tools/pins.py --record; exit $$status

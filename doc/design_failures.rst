@@ -61,6 +61,12 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 4.5 End resistance of the single-strip divider
    With each segment one strip of whole units, the tap ratios missed their targets by up to 0.10 % at fast_hot, because every strip carries about 0.32 kOhm of end resistance. The strip lengths are now solved with that end resistance included, and the pass block bench gives every ratio within 0.0002 % at tt.
 
+4.6 Starved PD buffer
+   With both stages of the PD buffer made of starved stacks like the TRIM inputs, a PD pin held at its switching level still drew 60 uA at 3.3 V (pin bench, tt), because PDB and PDI then sat between the rails and half-switched the power-down switches of the other blocks. The PD edge also slowed from 0.05 to 0.33 us at 3.3 V and from 0.065 to 0.94 us at 1.5 V. A starved Schmitt trigger with full-strength drivers drew 0.34 uA but still slowed the edge to 0.25 to 0.79 us. PD keeps its full-strength buffer, and a starved PD input would need hysteresis that switches the lines sharply.
+
+4.7 Slow PD release at fast_hot
+   At fast_hot and VIN 3.3 V, PD ramped from VIN to VSS in 5 ms left I_P at 0.011 nA (pin bench). The start-up kick reached 40 nA and collapsed while PDB and PDI were still between the rails, and the fast PD pulse at the end of the run restarted the core. The same happens with the former TRIM inputs. It is not fixed yet and stands in signoff/pending.
+
 5 Simulation
 ------------
 

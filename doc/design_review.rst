@@ -8,7 +8,7 @@ keireg design review
 1 Findings
 ----------
 
-The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The first build (all five blocks as transistors, every bench) was then read the same way by a reader who had the specification, the limits and the project, which added R8 to R18. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by name, rows by their name in the limits file). Every row named here was met in the CI run that the README reports, except model_agreement, whose model is not built.
+The plan was read for faults by reviewers who had only the specification and the plan, and each finding below was checked against the plan's own numbers and the kit's models before the plan was changed. A second reading of the plan added case S1. The first build (all five blocks as transistors, every bench) was then read the same way by a reader who had the specification, the limits and the project, which added R8 to R18. The table gives each failing case, its severity, the fix that the circuits now carry, and the bench or run that covers it (benches by name, rows by their name in the limits file). Every row named here was met in the CI run that the README reports.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,8 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R17
      - A TRIM pin held at 1.2 V with VIN at 3.3 V draws 12 to 14 uA and selects a wrong tap.
      - medium
-     - Open. The datasheet's recommended operating conditions for PD and TRIM come from a pin bench that is not built yet.
-     - none yet (pin bench and datasheet are planned)
+     - The TRIM inverters are stacks of long, narrow units, so a TRIM pin held between the rails draws at most 0.61 uA and a pin at 1.2 V reads low up to VIN 1.85 V. PD keeps its full-strength buffer, because a starved PD stage slowed the PD edge by a factor of five or more, so PD must be driven to the rails (up to 154 uA held between them at 3.3 V). The recommended levels are in the datasheet's pin section and the pin record.
+     - pin bench (make pins, doc/pins.rst); PD's mid-level current stays open in signoff/pending
    * - R18
      - CI took 19.2 min on 8 cores before any extraction, mostly in the loop bench, which ran its 15 ms settling transient three times per code.
      - medium

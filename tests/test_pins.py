@@ -1,0 +1,219 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import pins
+from measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VIN = 3.3
+
+
+def pwl_wave(text, time):
+    numbers = [float(word) for word in text.split()]
+    return np.interp(time, numbers[0::2], numbers[1::2])
+
+
+def switched(level, sweep, time, rise_at, fall_at):
+    """0/1 state of a pin with its own thresholds on the way up and down, as shares of VIN."""
+    state = np.zeros_like(time)
+    going_up = (time >= sweep.rise) & (time < sweep.fall)
+    going_down = (time >= sweep.fall) & (time <= sweep.end)
+    state[going_up] = (level[going_up] >= rise_at * VIN).astype(float)
+    state[going_down] = (level[going_down] >= fall_at * VIN).astype(float)
+    return state
+
+
+def synthetic(rise_at=0.46, fall_at=0.40, peak=2e-6):
+    """Waveforms of a run whose pins switch at known levels and draw a known dome of current."""
+    sweeps, pulse, stop = pins.plan()
+    fine = np.arange(pulse - 1e-6, pulse + 2 * pins.EDGE + pins.PULSE + 2e-6, 10e-9)
+    time = np.union1d(np.arange(0.0, stop, 1e-6), fine)
+    wave = {"time": time, "vin": np.full_like(time, VIN), "output": np.full_like(time, pins.ILOAD)}
+    ratio = np.full_like(time, 0.4748)
+    monitor = np.full_like(time, 20e-9)
+    ground = np.full_like(time, 0.2e-6)
+    for pin in pins.PINS:
+        level = pwl_wave(pins.pin_pwl(pin, VIN, sweeps, pulse), time)
+        wave[pin] = level
+        wave[f"{pin}_source"] = np.full_like(time, 1e-12)
+        sweep = sweeps[pin]
+        inside = (time >= sweep.rise) & (time <= sweep.end)
+        state = switched(level, sweep, time, rise_at, fall_at)
+        ground[inside] += peak * np.exp(-((level[inside] / VIN - 0.5) / 0.1) ** 2)
+        if pin == "pd":
+            monitor[inside] *= 1 - state[inside]
+        else:
+            ratio[inside] -= 0.02 * state[inside]
+    pd_level = wave["pd"]
+    wave["pdi"] = np.interp(time - 0.2e-6, time, pd_level)
+    wave["pdb"] = VIN - np.interp(time - 0.3e-6, time, pd_level)
+    wave["vout"] = np.full_like(time, 1.05)
+    wave["fb"] = ratio * wave["vout"]
+    wave["monitor"] = monitor
+    wave["supply"] = ground + wave["output"] + monitor
+    return wave, sweeps, pulse
+
+
+# ------------------------------------------------------------------------------
+# Crossings and shares
+# ------------------------------------------------------------------------------
+
+def test_crossing_interpolates_both_directions():
+    time = np.linspace(0.0, 2.0, 201)
+    signal = np.where(time < 1.0, time, 2.0 - time)
+    assert pins.crossing(time, signal, 0.3, 0.0, 2.0, True) == pytest.approx(0.3)
+    assert pins.crossing(time, signal, 0.3, 0.0, 2.0, False) == pytest.approx(1.7)
+
+
+def test_crossing_missing_raises():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError, match="does not rise"):
+        pins.crossing(time, time, 2.0, 0.0, 1.0, True)
+    with pytest.raises(MeasureError, match="no samples"):
+        pins.crossing(time, time, 0.5, 2.0, 3.0, True)
+
+
+def test_share_runs_from_low_to_high_state():
+    assert pins.share(np.array([0.47, 0.46, 0.45]), 0.47, 0.45) == pytest.approx([0.0, 0.5, 1.0])
+    with pytest.raises(MeasureError, match="no switching"):
+        pins.share(np.array([1.0]), 0.5, 0.5)
+
+
+def test_average_over_window_before_stop():
+    time = np.linspace(0.0, 1.0, 1001)
+    assert pins.average(time, time, 1.0, width=0.5) == pytest.approx(0.75)
+    with pytest.raises(MeasureError, match="outside"):
+        pins.average(time, time, 0.2, width=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Current
+# ------------------------------------------------------------------------------
+
+def test_worst_excess_skips_recharge_only():
+    sweep = pins.Sweep(1e-3)
+    time = np.linspace(0.0, sweep.end, 20001)
+    output = np.full_like(time, 10e-6)
+    extra = np.zeros_like(time)
+    middle = sweep.rise + pins.RAMP / 2
+    extra[np.abs(time - middle) < 50e-6] = 0.4e-6
+    recharge = np.abs(time - (middle + 0.5e-3)) < 20e-6
+    extra[recharge] = 3e-6
+    output[recharge] = 200e-6
+    assert pins.worst_excess(time, extra, output, sweep) == pytest.approx(0.4e-6)
+    output[recharge] = 10e-6
+    assert pins.worst_excess(time, extra, output, sweep) == pytest.approx(3e-6)
+
+
+def test_excess_blends_settled_values_with_the_state():
+    sweep = pins.Sweep(1e-3)
+    time = np.linspace(0.0, sweep.end, 20001)
+    moved = ((time > sweep.high) & (time < sweep.low)).astype(float)
+    ground = 1e-6 * (1 - moved)
+    ground[np.abs(time - sweep.high) < 10e-6] += 0.3e-6
+    extra = pins.excess(time, ground, moved, sweep)
+    assert np.max(extra) == pytest.approx(0.3e-6, rel=0.05)
+    assert np.min(extra) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_edge_delay_waits_for_the_later_line():
+    time = np.linspace(0.0, 4e-6, 4001)
+    follows = np.where(time > 1.5e-6, VIN, 0.0)
+    opposes = np.where(time > 2.5e-6, 0.0, VIN)
+    supply = np.full_like(time, VIN)
+    lines = [(follows, True), (opposes, False)]
+    assert pins.edge_delay(time, lines, supply, 1e-6, True) == pytest.approx(1.5e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        pins.edge_delay(time, lines, supply, 1e-6, False)
+
+
+# ------------------------------------------------------------------------------
+# Whole judgement on a synthetic run
+# ------------------------------------------------------------------------------
+
+def test_judge_known_levels_and_current():
+    wave, sweeps, pulse = synthetic(rise_at=0.46, fall_at=0.40, peak=2e-6)
+    figures = pins.judge(wave, sweeps, pulse)
+    for pin in pins.PINS:
+        assert figures[f"{pin}_rise"] == pytest.approx(0.46, abs=0.002)
+        assert figures[f"{pin}_fall"] == pytest.approx(0.40, abs=0.002)
+        assert figures[f"{pin}_low_edge"] == pytest.approx(0.40, abs=0.002)
+        assert figures[f"{pin}_high_edge"] == pytest.approx(0.46, abs=0.002)
+        assert figures[f"{pin}_current_ua"] == pytest.approx(2.0, rel=0.05)
+        assert figures[f"{pin}_state_1v2"] == pytest.approx(0.0)
+    assert figures["ip_na"] == pytest.approx(20.0)
+    assert figures["pd_on_us"] == pytest.approx(0.3 + pins.EDGE / 2 * 1e6, abs=0.01)
+
+
+def test_judge_dead_core_fails():
+    wave, sweeps, pulse = synthetic()
+    wave["monitor"] = wave["monitor"] * 0.0
+    with pytest.raises(MeasureError, match="dead"):
+        pins.judge(wave, sweeps, pulse)
+
+
+def test_judge_tap_moving_the_wrong_way_fails():
+    wave, sweeps, pulse = synthetic()
+    wave["fb"] = 2 * 0.4748 * wave["vout"] - wave["fb"]
+    with pytest.raises(MeasureError, match="tap ratio"):
+        pins.judge(wave, sweeps, pulse)
+
+
+def test_read_wave_wrong_vector_count_fails():
+    with pytest.raises(MeasureError, match="expected 16 vectors"):
+        pins.read_wave(CASES / "pins_three_vectors.dat")
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def test_recommended_known_answer_in_either_order():
+    assert pins.recommended([0.45, 0.41], [0.47, 0.52]) == (0.30, 0.65)
+    assert pins.recommended([0.41, 0.45], [0.52, 0.47]) == (0.30, 0.65)
+
+
+def test_recommended_without_room_fails():
+    with pytest.raises(MeasureError, match="no room"):
+        pins.recommended([0.1], [0.95])
+    with pytest.raises(MeasureError):
+        pins.recommended([], [0.5])
+
+
+def test_record_levels_and_worst_current():
+    text = pins.record(CASES / "pins_run")
+    assert "f65bac54d669cdb13625d571030a3929cb2d90b3" in text
+    rows = text.split("Recommended input levels")[1]
+    assert "   * - TRIM0\n     - below 0.3 VIN\n     - above 0.65 VIN\n     - 0.5\n     - fast_hot, 3.3 V" in rows
+    assert "only up to VIN 1.85 V for TRIM and 1.85 V for PD" in text
+    assert "   * - PD\n     - below 0.25 VIN\n     - above 0.65 VIN\n     - 150\n     - fast_hot, 3.3 V" in rows
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("pins_garbled", "not a number"),
+    ("pins_short", "pd_current_ua_1v5"),
+    ("pins_no_commit", "not a commit"),
+    ("pins_missing", "missing"),
+])
+def test_record_bad_runs_fail(folder, message):
+    with pytest.raises(MeasureError, match=message):
+        pins.record(CASES / folder)
+
+
+def test_dead_restart_is_reported_not_raised_by_judge():
+    wave, sweeps, pulse = synthetic()
+    after = wave["time"] > sweeps["pd"].low
+    wave["monitor"][after] = 0.0
+    wave["supply"][after] = wave["supply"][after] - 20e-9
+    figures = pins.judge(wave, sweeps, pulse)
+    assert figures["pd_restart_na"] == pytest.approx(0.0, abs=1e-6)
+    assert pins.dead_restart(figures)
+    assert not pins.dead_restart({"pd_restart_na": 19.5, "ip_na": 20.0})
+
+
+def test_record_names_the_dead_restart():
+    text = pins.record(CASES / "pins_run")
+    assert "stayed off after the slow release of PD at fast_hot at 3.3 V" in text
+    assert "slow_cold at" not in text.split("stayed off")[1].split(".")[0]
