@@ -4,7 +4,7 @@ keireg is a nanowatt low-dropout regulator hard macro in IHP SG13G2. It holds 1.
 
 Every bias comes from one PTAT unit current I_P of 20 nA, set by a weak-inversion beta multiplier across an rhigh resistor. A cascoded copy of I_P in an lv PMOS diode plus a PTAT resistor term ratioed to the PTAT resistor forms VREF at 0.50 V, filtered by 3 pF of MIM. A cascoded OTA compares VREF with a divider tap. Its output current flows into an lv NMOS diode that the gate driver mirrors, and the pass device mirrors the driver current 750 times through a VIN-referenced diode at its gate. The OTA tail grows with a 1:19 sense copy of the pass current, limited to 60 I_P, so the internal poles rise with the load and the 100 nF output capacitor sets the dominant pole at every load without a Miller capacitor. A PTAT bleed into the pass gate, matched by a pedestal into the driver's diode, keeps the driver's leakage from turning the pass device on at no load. The bias lines PG and PC are bypassed to VIN and kept nearly free of capacitance to ground, so a fast VIN edge does not spike the copies of I_P.
 
-The PTAT core, the reference and the error amplifier are drawn (layout/core.py) with the PTAT's 1:8 pair as a common centroid, the OTA input pair cross-coupled, matched mirrors interdigitated with dummies and the two resistor rows facing each other. Every row of the specification is simulated with these three cells extracted and the bias network and the pass block as schematics with wire loads.
+The PTAT core, the reference and the error amplifier are drawn (layout/core.py) with the PTAT's 1:8 pair as a common centroid, the OTA input pair cross-coupled, matched mirrors interdigitated with dummies and the two resistor rows facing each other. Every row of the specification is simulated with these three cells extracted and the bias network and the pass block as schematics with wire loads. A Verilog-A model of the macro, whose parameters come from block simulations at each corner, is held to the transistors within 5 mV and runs the long harvester cycle, and doc/datasheet.rst is the macro's datasheet.
 
 ![Drawn core: ptat, vref and erramp](doc/core_layout.png)
 
