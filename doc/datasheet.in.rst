@@ -56,17 +56,35 @@ The macro has the pins below. PD and the TRIM pins are CMOS inputs at VIN level 
      - ground and substrate
    * - PD
      - input
-     - VSS or VIN
+     - VIN level (section 2.1)
      - high shuts the regulator down
    * - TRIM2, TRIM1, TRIM0
      - input
-     - VSS or VIN
+     - VIN level (section 2.1)
      - static tap code, TRIM2 the MSB (section 5)
 
 2.1 Pin levels
 ~~~~~~~~~~~~~~
 
-The switching levels of PD and TRIM as fractions of VIN, and the current that a pin draws when it is held between the rails, are given in the pin level record, which the pins bench makes at the three corners of section 3.3. Those levels are not yet part of this datasheet. Until they are, PD and TRIM must be driven or tied to VSS or VIN. Note that a TRIM pin held at 1.2 V with VIN at 3.3 V draws 12 to 14 uA and can select a wrong tap (keireg design review, finding R17).
+The pin bench ramps each pin from VSS to VIN and back with the regulator running, at VIN 1.5 and 3.3 V and the three corners of section 3.3 (make pins at commit 1a93d14, recorded in the PD and TRIM inputs record, doc/pins.rst). The recommended levels below keep 0.1 VIN outside the worst switching band of that run. Mismatch was not simulated.
+
+.. list-table:: Recommended input levels
+   :header-rows: 1
+
+   * - Pin
+     - Low
+     - High
+     - Worst current held between the rails
+   * - PD
+     - below 0.25 VIN
+     - above 0.6 VIN
+     - 154 uA (tt, 3.3 V)
+   * - TRIM2, TRIM1, TRIM0
+     - below 0.3 VIN
+     - above 0.65 VIN
+     - 0.61 uA (fast_hot, 3.3 V)
+
+The TRIM inverters are stacks of long, narrow devices, so a TRIM pin left between the rails draws under 1 uA. PD keeps a full-strength buffer, because a starved PD stage slowed the PD edge five times or more, so PD must be driven to the rails. A pin driven high from 1.2 V logic meets the high level only up to VIN 1.85 V for TRIM and 2.00 V for PD, so above that a level shifter to VIN is needed. At fast_hot and VIN 3.3 V a PD release ramped over 5 ms left the PTAT core off in that run (section 8), so PD should be released with a fast edge.
 
 3 Ratings
 ---------
@@ -115,7 +133,7 @@ The macro meets section 4 within the conditions below, which are the specificati
    * - temperature
      - 0 to 70 C
    * - PD and TRIM levels
-     - VSS or VIN
+     - section 2.1, PD driven to the rails
 
 A supply sag below VOUT drains the output capacitor into VIN through the pass channel. This lies outside the input range, and the macro has no reverse blocking (section 8).
 
@@ -197,6 +215,12 @@ The curves below come from the curves bench at tt (make curves, run folder build
 .. figure:: vout_temp.png
 
    Trimmed output voltage against temperature from 0 to 70 C at 1.8 V and 1 uA, with the code of the 27 C search held.
+
+The harvester cycle runs the model alone, with its parameters extracted at tt in the same command, on a 47 uF store that a harvester current charges from empty, with PD from a supervisor released at 1.8 V and asserted at 1.5 V and 20 uA load bursts (make harvester, recorded with its figures in the harvester cycle record, doc/harvester.rst).
+
+.. figure:: harvester.png
+
+   Harvester cycle on the model at tt: VIN, VOUT, PD and the input current over 90 s.
 
 7 Drawn core
 ------------
