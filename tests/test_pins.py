@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -182,8 +183,19 @@ def test_recommended_without_room_fails():
         pins.recommended([], [0.5])
 
 
-def test_record_levels_and_worst_current():
-    text = pins.record(CASES / "pins_run")
+def case_run(folder, tmp_path):
+    """A copy of a case run; its logs are kept as NAME.log.txt because git ignores
+    *.log, and the copy gets their real names back."""
+    copy = tmp_path / folder
+    if (CASES / folder).is_dir():
+        shutil.copytree(CASES / folder, copy)
+        for log in copy.rglob("*.log.txt"):
+            log.rename(log.with_suffix(""))
+    return copy
+
+
+def test_record_levels_and_worst_current(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path))
     assert "f65bac54d669cdb13625d571030a3929cb2d90b3" in text
     rows = text.split("Recommended input levels")[1]
     assert "   * - TRIM0\n     - below 0.3 VIN\n     - above 0.65 VIN\n     - 0.5\n     - fast_hot, 3.3 V" in rows
@@ -197,9 +209,9 @@ def test_record_levels_and_worst_current():
     ("pins_no_commit", "not a commit"),
     ("pins_missing", "missing"),
 ])
-def test_record_bad_runs_fail(folder, message):
+def test_record_bad_runs_fail(folder, message, tmp_path):
     with pytest.raises(MeasureError, match=message):
-        pins.record(CASES / folder)
+        pins.record(case_run(folder, tmp_path))
 
 
 def test_dead_restart_is_reported_not_raised_by_judge():
@@ -213,7 +225,7 @@ def test_dead_restart_is_reported_not_raised_by_judge():
     assert not pins.dead_restart({"pd_restart_na": 19.5, "ip_na": 20.0})
 
 
-def test_record_names_the_dead_restart():
-    text = pins.record(CASES / "pins_run")
+def test_record_names_the_dead_restart(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path))
     assert "stayed off after the slow release of PD at fast_hot at 3.3 V" in text
     assert "slow_cold at" not in text.split("stayed off")[1].split(".")[0]

@@ -31,7 +31,7 @@ Inputs written for the measurement tests.
 | harvester_failed/ | run.txt and failure.txt of a harvester run that stopped with timestep too small |
 | harvester_no_commit/ | the same run record without its commit line |
 | harvester_figures_garbled/ | the same run record with regulation_s not a number |
-| pins_run/ | commit and spec/pins/CORNER/command.log of a pin bench run at the three corners, made by a short script: band edges 0.45 VIN (PD 0.40) less 0.01 a corner and 0.02 at 3.3 V, upper edges 0.48 plus 0.01 a corner and at 3.3 V, mid-level current highest at fast_hot and 3.3 V (TRIM 0.5 uA, PD 150 uA), so the recommended levels are 0.30 and 0.65 VIN (PD 0.25 and 0.65), and a PTAT current of 0.01 nA after the slow PD release at fast_hot and 3.3 V, a dead restart |
+| pins_run/ | commit and spec/pins/CORNER/command.log.txt (command.log, renamed because git ignores logs) of a pin bench run at the three corners, made by a short script: band edges 0.45 VIN (PD 0.40) less 0.01 a corner and 0.02 at 3.3 V, upper edges 0.48 plus 0.01 a corner and at 3.3 V, mid-level current highest at fast_hot and 3.3 V (TRIM 0.5 uA, PD 150 uA), so the recommended levels are 0.30 and 0.65 VIN (PD 0.25 and 0.65), and a PTAT current of 0.01 nA after the slow PD release at fast_hot and 3.3 V, a dead restart |
 | pins_garbled/ | the same run with trim1_high_edge_3v3 not a number at fast_hot |
 | pins_short/ | the same run without pd_current_ua_1v5 at tt |
 | pins_no_commit/ | the same run whose commit file holds no commit |
