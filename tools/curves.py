@@ -5,7 +5,6 @@
 
 import csv
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -212,18 +211,8 @@ def write_table(path, header, columns):
         writer.writerows([f"{value:.9g}" for value in row] for row in rows)
 
 
-def commit_record():
-    """HEAD and whether the working tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"git could not name the commit ({error})") from None
-    return head.stdout.strip(), "local changes" if status.stdout.strip() else "clean"
-
-
 def write_run(folder, corner, code):
-    commit, tree = commit_record()
+    commit, tree = spicerun.commit_record()
     lines = [("bench", "curves"), ("corner", corner), ("commit", commit), ("tree", tree),
              ("trim_code", code), ("esr_ohm", ESR)]
     Path(folder, "run.txt").write_text("".join(f"{key} = {value}\n" for key, value in lines))

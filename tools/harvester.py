@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -274,16 +273,6 @@ def judge(time, waves):
 # ------------------------------------------------------------------------------
 # Run record
 # ------------------------------------------------------------------------------
-
-def commit_record():
-    """HEAD and whether the working tree differs from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"git could not name the commit ({error})") from None
-    return head.stdout.strip(), "local changes" if status.stdout.strip() else "clean"
-
 
 def run_command(folder, corner):
     """The signoff command that made a run folder OUT/spec/harvester/CORNER."""
@@ -576,7 +565,7 @@ def bench():
     folder = setting.folder
     for stale in ("figures.txt", "failure.txt", WAVE):
         (folder / stale).unlink(missing_ok=True)
-    commit, tree = commit_record()
+    commit, tree = spicerun.commit_record()
     write_pairs(folder / "run.txt", [
         ("bench", BENCH), ("corner", setting.corner), ("command", run_command(folder, setting.corner)),
         ("commit", commit), ("tree", tree), *setup_pairs()])

@@ -93,6 +93,16 @@ def run_deck(text, folder, name, minutes):
     return output
 
 
+def commit_record():
+    """HEAD and whether the working tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"git could not name the commit ({error})") from None
+    return head.stdout.strip(), "local changes" if status.stdout.strip() else "clean"
+
+
 def fail(message):
     print(f"{Path(sys.argv[0]).name}: {message}", file=sys.stderr)
     sys.exit(1)
