@@ -66,7 +66,7 @@ The macro has the pins below. PD and the TRIM pins are CMOS inputs at VIN level 
 2.1 Pin levels
 ~~~~~~~~~~~~~~
 
-The pin bench ramps each pin from VSS to VIN and back with the regulator running, at VIN 1.5 and 3.3 V and the three corners of section 3.3 (make pins at commit 1a93d14, recorded in the PD and TRIM inputs record, doc/pins.rst). The recommended levels below keep 0.1 VIN outside the worst switching band of that run. Mismatch was not simulated.
+The pin bench ramps each pin from VSS to VIN and back with the regulator running, at VIN 1.5 and 3.3 V and the three corners of section 3.3 (make pins at commit 1a93d14 with ptat, vref and erramp extracted and bias and pass as schematics, recorded in the PD and TRIM inputs record, doc/pins.rst). The recommended levels below keep 0.1 VIN outside the worst switching band of that run. Mismatch was not simulated.
 
 .. list-table:: Recommended input levels
    :header-rows: 1
@@ -194,7 +194,7 @@ The second table counts the codes that the search picked at each corner.
 6 Typical curves
 ----------------
 
-The curves below come from the curves bench at tt (make curves, run folder build/curves) and are plotted by tools/plots.py (make plots). They are not part of the CI run of section 1, and each plot names the commit it was made at.
+The curves below come from the curves bench at tt (make curves, run folder build/curves) and are plotted by tools/plots.py (make plots). They are not part of the CI run of section 1, and each plot names the commit it was made at (1a93d14). The transistor curves have ptat, vref and erramp extracted and bias and pass as schematics, and the dashed curves of the output against VIN come from the model bench at tt (build/model).
 
 .. figure:: vout_vin.png
 

@@ -82,6 +82,8 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 5.4 Stalls of the erramp block bench
    After the pedestal and bleed became stacks of four devices, the erramp block bench stopped making progress in its wake-up transient at slow_cold. That transient started live with uic, so ngspice began from its own transient operating point of another bench state, in which some internal nodes sat above VIN, and the PD edge then held the time step below 1 ns. The wake-up transient now starts in PD, whose operating point has no dead state, and runs after the load points, so a stall leaves the load figures printed. In development runs with the core extracted it still stalls at slow_cold about 100 us after PD release, when the PTAT starts, with gear or trapezoidal integration, reltol 1e-3 or a 50 ns maximum step, and it did not finish at fast_hot either. At that moment the internal nodes of the gate diode, which sat below the gate since PD, swing up toward VIN within 1 us. With erramp extracted, the optran operating point of the AC runs at tt also failed with a 1 us step, and the bench went on with the vectors of the previous analysis. The bench now takes a 0.5 us step and fails when an AC analysis makes no new plot. A retry inside the deck would not help, because signoff fails a deck bench on any error line of its log. The wake-up stall stays open in signoff/pending. The regulator's own wake-up and loop benches ran at the three corners in CI without it.
 
+   Later, a wake-up-only copy of the deck at slow_cold with the core extracted went through when reltol 1e-3 was set just before the transient, after the reset, and stalled at 1e-4. ngspice's reset puts back the netlist's options, so an option set ahead of the reset is lost, which may be why the earlier reltol 1e-3 trial stalled. The bench now sets reltol 1e-3 after the reset for this transient alone, and the whole bench finished at slow_cold and fast_hot with the core extracted. At the crossings ss_cold_1v5, ss_cold_3v3 and sf_cold (schematic) it still had not finished when signoff ended each run after 30 minutes, which stays open.
+
 5.5 DC sweep from a transient operating point
    The transfer block bench first swept the FB step with a dc analysis after optran. At tt with the core extracted, the transient operating point of every dc sweep stopped with "timestep too small" at its first point, while an op analysis with the same optran settings converged at steps of 0 and +6 mV. An alter of the supply source ahead of the dc failed the same way. The bench now ramps the step slowly in one transient at each supply (12 mV in 8 ms), so that the load at each step is the static one.
 
@@ -122,3 +124,9 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 
 8.1 One tanh through no load and full load
    The first fit of the amplifier put the tanh of a weak-inversion pair through the FB steps at 0 and 20 uA. Worked out from the transfer block run at tt (extracted core), it gave -0.91 mV at 1 uA, where the bench measured -0.44 mV, which is 1.1 mV at VOUT on the agreement sweep. At no load the pair delivers under 0.1 nA, so the step there is set by the mirror and the pedestal and bleed, not by the pair. The slope is now fitted over 1 and 20 uA and the zero-output step makes the model exact at 1 uA at each supply, which leaves 0.73 mV at no load (step_residual_0_mv of the model bench at tt).
+
+8.2 Model state at the charge tolerance
+   In the first harvester run the model's pass-current state, a node whose voltage is the current in uA on a 1 F capacitance, crossed zero in PD at 1.33 s, and ngspice took about 230 000 steps of 0.1 ns over 0.6 ms. The state's charge then sat at chgtol's floor of 1e-16. Both state nodes now carry nanoamps (each contribution scaled by 1e-9), which leaves their dynamics unchanged. The same run then needed 197 900 time points in all instead of about 461 600, and the model bench's agreement at tt stayed 0.46 mV.
+
+8.3 Output following VIN in power-down
+   The same run showed VOUT at 0.106 V with VIN at 0.106 V and PD asserted, because the pins' switching width was a fixed 20 mV, so at so low a VIN the PD level read only partly high and let the pass current through. The width now scales with VIN, and VOUT before the first release is 0.8 mV.
