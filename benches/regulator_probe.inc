@@ -9,6 +9,7 @@
 .include circuits/bias.spice
 .include circuits/erramp.spice
 .include circuits/pass.spice
+.include circuits/inputs.spice
 
 .param bit2=1 bit1=0 bit0=0 probev=0 probei=0
 
@@ -35,11 +36,12 @@ Cout    VOUT esrnode 100n
 Resr    esrnode 0 {esr}
 
 * regulator
+Xin     VIN 0 PD TRIM2 TRIM1 TRIM0 PDI PDB TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T inputs
 Xptat   VIN 0 PDI PDB PG PC                                   ptat
 Xvref   VIN 0 PDI PDB PG PC VREF                              vref
 Xbias   VIN 0 PDI PDB PG PC TAIL NCAS PL                      bias
 Xerr    VIN 0 PDI PDB PG PC VREF FBAMP TAIL NCAS GATE         erramp
-Xpass   VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 PDI PDB PL GATE TAIL FBTAP pass
+Xpass   VIN VOUT 0 PDB PL GATE TAIL FBTAP TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T pass
 Vprobe  FBTAP FBAMP 0 AC {probev}
 Iprobe  0 FBTAP 0 AC {probei}
 

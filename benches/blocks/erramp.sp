@@ -9,6 +9,7 @@ keireg erramp block bench
 .include circuits/bias.spice
 .include circuits/erramp.spice
 .include circuits/pass.spice
+.include circuits/inputs.spice
 
 * Output voltage, held in regulation and during wake-up
 .param vout_hold = 1.2
@@ -27,8 +28,8 @@ keireg erramp block bench
 
 * --- Supply and power-down ----------------------------------------------------
 * VIN comes through 1 Ohm onto 1 uF, as from the storage capacitor. PD is high until
-* 81 us in the wake-up transient and low otherwise. The pass block's own buffer
-* makes PDI and PDB.
+* 81 us in the wake-up transient and low otherwise. The inputs block makes PDI
+* and PDB.
 Vsupply   vin_src    0        {vdd}
 Rsupply   vin_src    VIN      1
 Cvin      VIN        0        1u
@@ -51,7 +52,8 @@ Vtail     tail_in    TAIL     0
 Xerr      vin_err    0        PDI   PDB   PG    PC    VREF  FB    TAIL  NCAS  gate_err  erramp
 Vgate     GATE       gate_err 0
 Vsense    sense_pin  sense    0
-Xpass     VIN        VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GATE  sense_pin  fb_tap  pass
+Xin       VIN        0        PD    TRIM2 TRIM1 TRIM0 PDI   PDB   TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  inputs
+Xpass     VIN        VOUT     0     PDB   PL    GATE  sense_pin  fb_tap  TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  pass
 
 * --- Output -------------------------------------------------------------------
 * VOUT is held, so the source takes the load current. The divider's own tap

@@ -7,6 +7,7 @@ keireg pass block bench
 .include circuits/ptat.spice
 .include circuits/bias.spice
 .include circuits/pass.spice
+.include circuits/inputs.spice
 
 * Pass-to-diode ratio the gate sinks are sized for. The bench measures the ratio
 * itself, so a wrong value only moves the load points.
@@ -40,8 +41,9 @@ Rt1       t1_src     TRIM1    1k
 Rt0       t0_src     TRIM0    1k
 
 * --- Upstream blocks ----------------------------------------------------------
-* ptat and bias make the limit line PL and take PDI and PDB from the pass block's
-* buffer. The bias tail runs into its own source at the common source.
+* ptat and bias make the limit line PL. The inputs block makes PDI, PDB and the
+* trim lines. The bias tail runs into its own source at the common source.
+Xin       VIN        0        PD    TRIM2 TRIM1 TRIM0 PDI   PDB   TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  inputs
 Xptat     VIN        0        PDI   PDB   PG    PC    ptat
 Xbias     VIN        0        PDI   PDB   PG    PC    tail_bias  NCAS  PL    bias
 Vtail_bias tail_bias 0        {tail_v}
@@ -63,7 +65,7 @@ Vout      VOUT       0        PWL(0 0 20u 1.2 1000u 1.2 1001u 0.6 1300u 0.6 1301
 Vtail     TAIL       0        PWL(0 0 20u {tail_v})
 
 * --- Block under test ---------------------------------------------------------
-Xpass     vin_pass   VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GATE  TAIL  FB    pass
+Xpass     vin_pass   VOUT     0     PDB   PL    GATE  TAIL  FB    TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  pass
 
 .control
 set num_threads=1

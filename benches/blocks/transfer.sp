@@ -9,6 +9,7 @@ keireg amplifier and pass transfer bench
 .include circuits/bias.spice
 .include circuits/erramp.spice
 .include circuits/pass.spice
+.include circuits/inputs.spice
 
 .param vout_hold = 1.2
 
@@ -37,7 +38,8 @@ Xptat     VIN        0        PDI   PDB   PG    PC    ptat
 Xvref     VIN        0        PDI   PDB   PG    PC    VREF  vref
 Xbias     VIN        0        PDI   PDB   PG    PC    TAIL  NCAS  PL    bias
 Xerr      VIN        0        PDI   PDB   PG    PC    VREF  FB    TAIL  NCAS  GATE  erramp
-Xpass     VIN        VOUT     0     PD    TRIM2 TRIM1 TRIM0 PDI   PDB   PL    GATE  TAIL  fb_tap  pass
+Xin       VIN        0        PD    TRIM2 TRIM1 TRIM0 PDI   PDB   TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  inputs
+Xpass     VIN        VOUT     0     PDB   PL    GATE  TAIL  fb_tap  TRIM2C TRIM2T TRIM1C TRIM1T TRIM0C TRIM0T  pass
 Efb       fb_ref     0        VREF  0     1
 Vdelta    FB         fb_ref   PWL(0 5m 3m 5m 11m -7m 12m -7m 12.1m 5m 15m 5m 23m -7m 24m -7m 24.1m 5m
 +                             27m 5m 35m -7m 36m -7m 36.1m -50m)
