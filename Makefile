@@ -146,9 +146,10 @@ plots:
 # Datasheet
 # ------------------------------------------------------------------------------
 
-# doc/datasheet.rst and the README's results from the last make test
+# doc/datasheet.rst, the README's results and its time table from the last CI run
 datasheet:
 	$(PYTHON) tools/datasheet.py
+	$(PYTHON) tools/runtime.py
 
 # ------------------------------------------------------------------------------
 # Harvester cycle

@@ -157,21 +157,33 @@ The drawn core has its own configuration, which judges the start-up of the extra
 
 @CORE_CHARACTERISTICS@
 
-4.1 Blocks against hand analysis
+4.1 Current limit, recovery and inrush
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake-up current limit of the amplifier also limits the output current. The short-circuit bench (benches/short.sp) settles the regulator at code 4 and 1 uA, shorts VOUT to VSS through 1 Ohm for 2 ms and releases it, and the wake-up bench releases PD into 100 nF at 0 and 20 uA with the trimmed code. Both ran in the CI run of section 1 at every corner of section 3.3. The storage capacitor and its ESR must carry the current limit and the inrush below.
+
+@PROTECTION@
+
+4.2 PD input
+~~~~~~~~~~~~
+
+@PD_INPUT@
+
+4.3 Blocks against hand analysis
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each block's main figure is worked out by hand from its equation and set beside its simulated value at tt. The simulated values come from the model bench, which takes them from the block benches, and I_P comes from the extracted PTAT of the drawn core row. The hand values use R_P = 2.7 MOhm and the 24 MOhm divider at the typical sheet resistance and 27 C, R_T/R_P = 36/8, a 0.25 V reference diode, K = 750, a 1:19 sense copy, a tail of 2 I_P with a limit of 60 I_P, and n = 1.55 from the kit's hv PMOS subthreshold slope of 92 mV/dec. The FB step slope is the step of FB against atanh(I_rep/I_T), which a weak-inversion pair sets to 2 n U_T. The values are compared in the following table.
 
 @BLOCKS@
 
-4.2 Model parameters
+4.4 Model parameters
 ~~~~~~~~~~~~~~~~~~~~
 
 The model bench runs the vref, pass and transfer block benches and the trim search at each corner, builds the Verilog-A model's parameters from them, and compares the model with the transistors on the output against input sweep at 1 uA. It printed the figures below.
 
 @MODEL@
 
-4.3 Planted faults
+4.5 Planted faults
 ~~~~~~~~~~~~~~~~~~
 
 Each planted fault is a deliberate slip applied to a copy of the design, which the run must catch. The results are listed below.

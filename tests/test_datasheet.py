@@ -358,3 +358,64 @@ def test_template_figures_must_exist(tmp_path):
         datasheet.check_images(text, tmp_path)
     (tmp_path / "loop.png").write_bytes(b"")
     datasheet.check_images(text, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Current limit, inrush and PD input
+# ------------------------------------------------------------------------------
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def test_protection_table_of_the_case_run(project):
+    figures = datasheet.read_protection(keireg(project) / "spec", CORNERS)
+    rows = datasheet.protection_table(figures).split("   * - ")
+    row = next(row for row in rows if row.startswith("output current limit"))
+    assert [cell.strip() for cell in row.split("\n     - ")[1:5]] == ["370", "690", "860", "uA"]
+    inrush = next(row for row in rows if row.startswith("wake-up inrush"))
+    assert [cell.strip() for cell in inrush.split("\n     - ")[1:4]] == ["368", "668", "830"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_protection_min_and_max_follow_the_values_in_both_orders(project, swap):
+    spec = keireg(project) / "spec/short"
+    low, high = ("tt", "fast_hot") if not swap else ("fast_hot", "tt")
+    replace_line(spec / low / "run.log", f"short_peak_v = {'1.2251' if low == 'tt' else '1.2105'}", "short_peak_v = 1.1000")
+    replace_line(spec / high / "run.log", f"short_peak_v = {'1.2105' if high == 'fast_hot' else '1.2251'}", "short_peak_v = 1.2900")
+    figures = datasheet.read_protection(keireg(project) / "spec", CORNERS)
+    row = next(row for row in datasheet.protection_table(figures).split("   * - ") if row.startswith("output peak"))
+    cells = [cell.strip() for cell in row.split("\n     - ")]
+    assert cells[1] == "1.1000" and cells[3] == "1.2900"
+    assert cells[5] == f"short, {low} to {high}"
+
+
+def test_protection_log_without_its_figure_fails(project):
+    replace_line(keireg(project) / "spec/short/slow_cold/run.log", "short_recovery_ms = 0.750\n", "")
+    with pytest.raises(DatasheetError, match="short_recovery_ms"):
+        datasheet.read_protection(keireg(project) / "spec", CORNERS)
+
+
+def test_protection_garbled_value_fails(project):
+    replace_line(keireg(project) / "spec/wakeup/fast_hot_iload_20u/command.log", "charge_ua = 830", "charge_ua = 8e3e")
+    with pytest.raises(DatasheetError):
+        datasheet.read_protection(keireg(project) / "spec", CORNERS)
+
+
+def test_protection_corner_without_runs_fails(project):
+    shutil.rmtree(keireg(project) / "spec/short/fast_hot")
+    with pytest.raises(DatasheetError, match="fast_hot"):
+        datasheet.read_protection(keireg(project) / "spec", CORNERS)
+
+
+def test_pd_input_table_of_the_case_run(project):
+    figures = datasheet.read_pd_input(keireg(project) / "spec/inputs_block", CORNERS)
+    assert figures["fast_hot"]["pd_mid_current_ua"] == pytest.approx(0.62)
+    assert figures["slow_cold"]["pd_delay_us"] == pytest.approx(0.45)
+    table = datasheet.pd_input_table(figures, [{"name": name} for name in CORNERS])
+    assert "0.210" in table and "0.620" in table
+
+
+def test_pd_input_run_of_no_corner_fails(project):
+    (keireg(project) / "spec/inputs_block/typical").mkdir()
+    with pytest.raises(DatasheetError, match="names no corner"):
+        datasheet.read_pd_input(keireg(project) / "spec/inputs_block", CORNERS)

@@ -504,6 +504,85 @@ def read_model(folder, corners):
     return figures
 
 
+# Output protection: (quantity, bench, log, figure, unit, format)
+PROTECTION = [
+    ("output current limit, VOUT shorted through 1 Ohm (current from VIN)", "short", "run.log", "short_iin_ua", "uA", "{:.0f}"),
+    ("highest current from VIN during the short", "short", "run.log", "short_iin_peak_ua", "uA", "{:.0f}"),
+    ("output peak after the short is released", "short", "run.log", "short_peak_v", "V", "{:.4f}"),
+    ("recovery to within 2 % after the short", "short", "run.log", "short_recovery_ms", "ms", "{:.3f}"),
+    ("wake-up inrush, highest current from VIN after PD release", "wakeup", "command.log", "charge_ua", "uA", "{:.0f}"),
+]
+
+
+def corner_runs(folder, corners):
+    """Run folders of a bench by corner, named CORNER or CORNER_PARAMETER_VALUE..."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: missing")
+    grouped = {corner: [] for corner in corners}
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        owners = [corner for corner in corners if run.name == corner or run.name.startswith(corner + "_")]
+        if len(owners) != 1:
+            raise DatasheetError(f"{run}: names no corner of the configuration")
+        grouped[owners[0]].append(run)
+    empty = [corner for corner, runs in grouped.items() if not runs]
+    if empty:
+        raise DatasheetError(f"{folder}: no run at {', '.join(empty)}")
+    return grouped
+
+
+def read_protection(spec_folder, corners):
+    """Each protection figure as [(run name, corner, value)] over every run of its bench."""
+    figures = {}
+    for _, bench, log, name, _, _ in PROTECTION:
+        entries = []
+        for corner, runs in corner_runs(Path(spec_folder) / bench, corners).items():
+            for run in runs:
+                entries.append((run.name, corner, read_named_values(run / log, [name])[name]))
+        figures[name] = entries
+    return figures
+
+
+def protection_table(figures):
+    body = []
+    for quantity, bench, _, name, unit, form in PROTECTION:
+        entries = figures[name]
+        least = min(entries, key=lambda entry: entry[2])
+        greatest = max(entries, key=lambda entry: entry[2])
+        typ = typical(entries)
+        if typ is None:
+            raise DatasheetError(f"{name}: no run at tt")
+        body.append([quantity, form.format(least[2]), form.format(typ), form.format(greatest[2]), unit,
+                     f"{bench}, {least[0]} to {greatest[0]}"])
+    return rst_table("Current limit, recovery and inrush", ["Parameter", "Min", "Typ", "Max", "Unit", "Bench, runs of min and max"], body)
+
+
+# PD input from the inputs block bench: (quantity, figure, unit, format)
+PD_INPUT = [
+    ("hysteresis, least of VIN 1.5 and 3.3 V", "pd_hysteresis_share", "VIN", "{:.3f}"),
+    ("current held between the rails, VIN 3.3 V", "pd_mid_current_ua", "uA", "{:.3f}"),
+    ("delay from the pin's switching level to PDI and PDB", "pd_delay_us", "us", "{:.3f}"),
+]
+
+
+def read_pd_input(folder, corners):
+    """PD input figures by corner; one inputs block run a corner."""
+    names = [name for _, name, _, _ in PD_INPUT]
+    figures = {}
+    for corner, runs in corner_runs(folder, corners).items():
+        if [run.name for run in runs] != [corner]:
+            raise DatasheetError(f"{folder}: expected one run folder named {corner}, found {[run.name for run in runs]}")
+        figures[corner] = read_named_values(runs[0] / "run.log", names)
+    return figures
+
+
+def pd_input_table(figures, corners):
+    names = [corner["name"] for corner in corners]
+    rows = [[quantity, unit, *[form.format(figures[corner][name]) for corner in names]]
+            for quantity, name, unit, form in PD_INPUT]
+    return rst_table("PD input", ["Parameter", "Unit", *names], rows)
+
+
 def check_model_rows(config, values, figures):
     """A row on a model figure must hold what the model bench printed at each corner."""
     for spec in config["specs"]:
@@ -817,6 +896,8 @@ def generate(root, build, template_text, build_label="build"):
         "BLOCKS": blocks_table(model, rows + core_rows, config["corners"]),
         "MODEL": model_table(model, config["corners"]),
         "FAULTS": faults_table(reports),
+        "PROTECTION": protection_table(read_protection(run / "spec", corners)),
+        "PD_INPUT": pd_input_table(read_pd_input(run / "spec/inputs_block", corners), config["corners"]),
         "TRIM": codes,
         "TRIM_PICKED": chosen,
         "CORE": core_table(core_report, core_views, core_run / "report.json"),

@@ -36,3 +36,6 @@ Inputs written for the measurement tests.
 | pins_short/ | the same run without pd_current_ua_1v5 at tt |
 | pins_no_commit/ | the same run whose commit file holds no commit |
 | pins_three_vectors.dat | an ngspice wrdata file of three vectors where the pin bench writes sixteen |
+| runtime/ci_times_good.txt | what .ci/run writes after make test: a wall line of 1083 s, a cores line and bash's two times lines (shell, then children), 122 min 43.365 s of CPU in all (122.7 min), on 8 cores |
+| runtime/ci_times_garbled.txt | the same with the shell's line cut to one value |
+| runtime/ci_times_no_wall.txt | the same without its wall line |

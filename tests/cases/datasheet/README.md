@@ -11,3 +11,6 @@ A small project tree for tests/test_datasheet.py. signoff/ holds trimmed copies 
 | ci/signoff/keireg/report.json | the real report cut to a few checks, items and notes |
 | ci/signoff/keireg_core/ | the real drawn core run: values.csv, table.md and report.json cut to the drc, lvs, pex, lef, spec and faults checks |
 | ci/signoff/*/netlists/*.spice | title lines only, named as signoff names extracted and schematic netlists |
+| ci/signoff/keireg/spec/short/*/run.log.txt | short-circuit bench figures written for the test, not simulated: current limit 370, 690 and 860 uA at slow_cold, tt and fast_hot |
+| ci/signoff/keireg/spec/wakeup/*/command.log.txt | wake-up bench figures written for the test, inrush 665 and 671 uA at tt (median 668), 368 to 830 uA over all runs |
+| ci/signoff/keireg/spec/inputs_block/*/run.log.txt | inputs block figures written for the test: hysteresis, current between the rails and delay at each corner |
