@@ -112,7 +112,7 @@ mismatch: model
 	done; \
 	$(call FIGURES,build/mismatch); exit $$status
 
-# drawn cells at tt, schematic against extracted, and psrr without the PTAT monitor
+# drawn cells at tt, schematic against extracted, and psrr without the PTAT probe
 compare: model
 	@rm -rf build/compare; mkdir -p build/compare; git rev-parse HEAD > build/compare/commit; \
 	status=0; \
@@ -123,9 +123,9 @@ compare: model
 	  signoff sim $(CONFIG) $$bench --corner tt --out build/compare/extracted_$$bench \
 	    > build/compare/extracted_$$bench.txt 2>&1 || status=1; \
 	done; \
-	echo monitor; \
-	signoff sim $(CONFIG) monitor --corner tt,slow_cold,fast_hot -j 3 --out build/compare/monitor \
-	  > build/compare/monitor.txt 2>&1 || status=1; \
+	echo psrr_probe; \
+	signoff sim $(CONFIG) psrr_probe --corner tt,slow_cold,fast_hot -j 3 --out build/compare/psrr_probe \
+	  > build/compare/psrr_probe.txt 2>&1 || status=1; \
 	$(call FIGURES,build/compare); exit $$status
 
 # ------------------------------------------------------------------------------

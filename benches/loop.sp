@@ -16,6 +16,10 @@ alterparam probei = 0
 
 set worst = 1000
 set ok = 1
+let corner_vdd = @vsup[dc]
+set vin_corner = $&corner_vdd
+set vout_known = 0
+set code_known = 0
 foreach code 0 4 7
   let b2 = floor($code / 4)
   let b1 = floor(($code - 4 * b2) / 2)
@@ -23,8 +27,45 @@ foreach code 0 4 7
   alterparam bit2 = $&b2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
-  reset
-  ac dec 20 0.1 10meg
+
+  * supply with headroom
+  * A code in dropout has no loop to judge. VIN is raised to 0.26 V above the
+  * output that the last settled code predicts through the design tap ratios, and
+  * if the settled output still leaves less than 0.25 V, raised above that output
+  * and the code settled again. A vector is out of reach once the next analysis
+  * makes its own plot, so what crosses an analysis is kept in variables.
+  let predicted = $vout_known * (1 + 0.035 * ($code - 3.5)) / (1 + 0.035 * ($code_known - 3.5))
+  let vin = $vin_corner
+  if predicted + 0.26 gt vin
+    let vin = predicted + 0.26
+  end
+  set vin = $&vin
+  set attempts = 0
+  set short = 1
+  while $short = 1
+    alterparam vdd = $vin
+    reset
+    ac dec 20 0.1 10meg
+    let vout_v = @vsup[dc] - @n.xpass.xpass.nsg13_hv_pmos[vds]
+    let attempts = $attempts + 1
+    set attempts = $&attempts
+    if $vin - vout_v ge 0.25
+      set short = 0
+    else
+      if attempts ge 3
+        break
+      end
+      let vin = vout_v + 0.26
+      set vin = $&vin
+    end
+  end
+  if $short = 1
+    echo "code $code: less than 0.25 V of headroom after $attempts settles"
+    set ok = 0
+  else
+    set vout_known = $&vout_v
+    set code_known = $code
+  end
 
   * operating point
   * The output capacitor's current is what the pass device gives beyond the load
@@ -33,7 +74,7 @@ foreach code 0 4 7
   let ipass    = @n.xpass.xpass.nsg13_hv_pmos[ids]
   let idivider = @n.xpass.xdiv_top.nr1[ibody]
   let icap_na  = (ipass - @bload[i] - idivider) * 1e9
-  let vout_v   = @vsup[dc] - @n.xpass.xpass.nsg13_hv_pmos[vds]
+  echo "vin_v_$code = $vin"
   echo "ip_na_$code = $&ip_na"
   echo "vout_v_$code = $&vout_v"
   echo "icap_na_$code = $&icap_na"

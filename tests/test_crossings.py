@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -79,3 +80,100 @@ def test_failure_lines_prefer_the_stopped_note(tmp_path):
     assert crossings.failure_lines(tmp_path) == ["Error: timestep too small"]
     (tmp_path / "stopped").write_text("stopped by hand\n")
     assert crossings.failure_lines(tmp_path) == ["stopped by hand"]
+
+
+# loop section alone
+
+CORNERS = CASES / "crossings_corners.toml"
+OLD = CASES / "crossings_runs"
+LOOP = CASES / "crossings_loop_run"
+
+
+def whole_build(tmp_path, loop_rows):
+    """The old build with its loop run replaced, as make crossings would leave it."""
+    build = tmp_path / "whole"
+    shutil.copytree(OLD, build)
+    figures = build / "crossings/figures.csv"
+    rows = [line for line in figures.read_text().splitlines(keepends=True) if not line.startswith(crossings.LOOP_RUN)]
+    figures.write_text("".join(rows + loop_rows))
+    shutil.copy(LOOP / "crossings/loop.commit", build / "crossings/loop.commit")
+    return build
+
+
+def loop_build(tmp_path, loop_rows):
+    build = tmp_path / "loop"
+    (build / "crossings").mkdir(parents=True)
+    (build / "crossings/figures.csv").write_text("".join(loop_rows))
+    shutil.copy(LOOP / "crossings/loop.commit", build / "crossings/loop.commit")
+    return build
+
+
+def loop_rows(without=None):
+    lines = (LOOP / "crossings/figures.csv").read_text().splitlines(keepends=True)
+    return [line for line in lines if without is None or without not in line]
+
+
+@pytest.mark.parametrize("without", [None, "sf_hot_esr_0.1_iload_20u"])
+def test_loop_rewrite_gives_the_whole_record(tmp_path, without):
+    rows = loop_rows(without)
+    old = crossings.record(OLD, CORNERS)
+    whole = crossings.record(whole_build(tmp_path, rows), CORNERS)
+    assert crossings.rewrite_loop(old, loop_build(tmp_path, rows), CORNERS) == whole
+
+
+def test_loop_rewrite_known_answer(tmp_path):
+    old = crossings.record(OLD, CORNERS)
+    text = crossings.rewrite_loop(old, LOOP, CORNERS)
+    loop = text[text.index(crossings.LOOP_TITLE):text.index(crossings.TRIM_TITLE)]
+    assert "   * - ss_cold_1v5\n     - 92.0\n     - 95.9\n     - 98.5\n     - 1.500\n     - 1.565\n     - 1.700\n" in loop
+    assert "failed" not in loop
+    assert "   * - loop\n     - " + "6" * 40 in text
+    assert "   * - erramp_block\n     - " + "2" * 40 in text
+    failures = text[text.index(crossings.FAILURES_TITLE):text.index(crossings.MISMATCH_TITLE)]
+    assert "- loop at" not in failures
+    assert failures.index("- erramp_block at ss_cold_1v5: stopped by hand") < failures.index("- trim at sf_hot")
+    before, after = old.index(crossings.LOOP_TITLE), old.index(crossings.TRIM_TITLE)
+    assert text.startswith(old[:before].replace("3" * 40, "6" * 40))
+    assert text[text.index(crossings.TRIM_TITLE):text.index(crossings.FAILURES_TITLE)] == \
+        old[after:old.index(crossings.FAILURES_TITLE)]
+
+
+def test_loop_rewrite_without_failures_says_so(tmp_path):
+    old = crossings.record(OLD, CORNERS)
+    start = old.index(crossings.FAILURES_TITLE) + len(crossings.FAILURES_TITLE)
+    stop = old.index(crossings.MISMATCH_TITLE)
+    loop_only = "".join(line for line in old[start:stop].splitlines(keepends=True) if not line.startswith("- ")
+                        or line.startswith("- loop at "))
+    text = crossings.rewrite_loop(old[:start] + loop_only + old[stop:], LOOP, CORNERS)
+    assert crossings.NO_FAILURES in text
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no loop run", "no commit"])
+def test_loop_rewrite_bad_run_fails(tmp_path, damage):
+    build = loop_build(tmp_path, loop_rows())
+    figures = build / "crossings/figures.csv"
+    if damage == "missing":
+        figures.unlink()
+    elif damage == "garbled":
+        figures.write_text(figures.read_text().replace(",98.5\n", ",9 8.5\n"))
+    elif damage == "no loop run":
+        figures.write_text("trim/spec/trim/sf_hot,trim_code,4\n")
+    else:
+        (build / "crossings/loop.commit").unlink()
+    with pytest.raises(RecordError):
+        crossings.rewrite_loop(crossings.record(OLD, CORNERS), build, CORNERS)
+
+
+@pytest.mark.parametrize("damage", ["no loop section", "no commit row", "two loop sections", "garbled failures"])
+def test_loop_rewrite_bad_record_fails(damage):
+    old = crossings.record(OLD, CORNERS)
+    if damage == "no loop section":
+        text = old.replace(crossings.LOOP_TITLE, "")
+    elif damage == "no commit row":
+        text = old.replace("   * - loop\n", "   * - ring\n")
+    elif damage == "two loop sections":
+        text = old + crossings.LOOP_TITLE
+    else:
+        text = old.replace(crossings.FAILURES_FOUND, "Some runs failed.\n\n")
+    with pytest.raises(RecordError):
+        crossings.rewrite_loop(text, LOOP, CORNERS)

@@ -20,6 +20,16 @@ class RecordError(Exception):
     """A run folder or figure file that the record cannot be made from."""
 
 
+# section titles and the failure list's wording, which the loop rewrite finds again
+LOOP_TITLE = "3 Loop\n------\n"
+TRIM_TITLE = "4 Trim\n------\n"
+FAILURES_TITLE = "5 Failures\n----------\n\n"
+MISMATCH_TITLE = "\n6 Mismatch\n----------\n"
+FAILURES_FOUND = "The following crossing runs missed some or all of their figures, for the reason given.\n\n"
+NO_FAILURES = "Every crossing run printed its figures.\n"
+LOOP_COMMIT = re.compile(r"(?m)^(   \* - loop\n     - )[0-9a-f]{40}$")
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -61,14 +71,19 @@ BLOCKS = [
 ]
 
 LOOP = [
-    ("margin_deg_0", "margin, code 0 (deg)", "{:.1f}"),
-    ("margin_deg_4", "margin, code 4 (deg)", "{:.1f}"),
-    ("margin_deg_7", "margin, code 7 (deg)", "{:.1f}"),
-    ("crossing_hz_4", "crossing, code 4 (Hz)", "{:.3g}"),
-    ("phase_margin_deg", "worst (deg)", "{:.1f}"),
+    ("margin_deg_0",     "margin, code 0 (deg)",  "{:.1f}"),
+    ("margin_deg_4",     "margin, code 4 (deg)",  "{:.1f}"),
+    ("margin_deg_7",     "margin, code 7 (deg)",  "{:.1f}"),
+    ("vin_v_0",          "VIN, code 0 (V)",       "{:.3f}"),
+    ("vin_v_4",          "VIN, code 4 (V)",       "{:.3f}"),
+    ("vin_v_7",          "VIN, code 7 (V)",       "{:.3f}"),
+    ("crossing_hz_4",    "crossing, code 4 (Hz)", "{:.3g}"),
+    ("phase_margin_deg", "worst (deg)",           "{:.1f}"),
 ]
 
+LOOP_RUN = "loop/spec/loop/"
 LOOP_FOLDER = "_esr_0.1_iload_{load}"
+LOOP_LOADS = [("0.0", "no load"), ("20u", "20 uA")]
 
 TRIM = [
     ("trim_code",           "code",               "{:.0f}"),
@@ -140,6 +155,14 @@ def crossing_corners(config=ROOT / CROSSINGS):
     return [corner for corner in corners if corner["name"] != "tt"]
 
 
+def only_once(text, marker):
+    """Where the marker stands in the record; missing or repeated raises."""
+    count = text.count(marker)
+    if count != 1:
+        raise RecordError(f"the record holds '{marker.strip()}' {count} times, expected once")
+    return text.index(marker)
+
+
 def failure_lines(folder):
     """Lines of a failed run's logs that say why, at most three.
 
@@ -206,7 +229,29 @@ def describe(corner):
     return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", passives]
 
 
-def record(build):
+def loop_section(runs, names, failures):
+    """Section 3, from its title to the next section's."""
+    out = [LOOP_TITLE, "\nThe loop bench runs at 0 and 20 uA with 0.1 Ohm of ESR and prints the phase margin "
+           "of codes 0, 4 and 7. Each code is judged at the corner's VIN, raised where the code's output would "
+           "leave less than 0.25 V of headroom, and the VIN used is given.\n\n"]
+    for load, load_text in LOOP_LOADS:
+        paths = {corner: f"{LOOP_RUN}{corner}{LOOP_FOLDER.format(load=load)}" for corner in names}
+        out.append(corner_table(f"Loop at {load_text}", f"loop at {load_text}", runs, paths, names, LOOP, failures))
+        out.append("\n")
+    return "".join(out)
+
+
+def failure_line(folder, label, corner):
+    reasons = failure_lines(folder) if Path(folder).is_dir() else ["no run folder"]
+    return f"- {label} at {corner}: {'; '.join(reasons)}\n"
+
+
+def failure_list(lines):
+    """Section 5's text below its title."""
+    return FAILURES_FOUND + "".join(lines) if lines else NO_FAILURES
+
+
+def record(build, config=ROOT / CROSSINGS):
     build = Path(build)
     crossings = read_figures(build / "crossings/figures.csv")
     mismatch = read_figures(build / "mismatch/figures.csv")
@@ -214,7 +259,7 @@ def record(build):
     commits = {name: read_commit(build / name / "commit") for name in ("mismatch", "compare")}
     benches = [bench for bench, _, _ in BLOCKS] + ["loop", "trim"]
     bench_commits = {bench: read_commit(build / "crossings" / f"{bench}.commit") for bench in benches}
-    corners = crossing_corners()
+    corners = crossing_corners(config)
     names = [corner["name"] for corner in corners]
     failures = []
     out = []
@@ -248,32 +293,18 @@ The crossing runs (make crossings, configuration signoff/crossings.toml) simulat
         out.append(corner_table(f"{title} ({bench})", bench, crossings, paths, names, figures, failures))
         out.append("\n")
 
-    out.append("3 Loop\n------\n\nThe loop bench runs at 0 and 20 uA with 0.1 Ohm of ESR and prints the phase margin "
-               "of codes 0, 4 and 7.\n\n")
-    for load, load_text in (("0.0", "no load"), ("20u", "20 uA")):
-        paths = {corner: f"loop/spec/loop/{corner}{LOOP_FOLDER.format(load=load)}" for corner in names}
-        out.append(corner_table(f"Loop at {load_text}", f"loop at {load_text}", crossings, paths, names, LOOP, failures))
-        out.append("\n")
+    out.append(loop_section(crossings, names, failures))
 
-    out.append("4 Trim\n------\n\nThe trim bench searches the code at 1 uA and judges the output at every load "
+    out.append(TRIM_TITLE + "\nThe trim bench searches the code at 1 uA and judges the output at every load "
                "and at VIN 1.5, 1.8 and 3.3 V, without mismatch.\n\n")
     paths = {corner: f"trim/spec/trim/{corner}" for corner in names}
     out.append(corner_table("Trim at the crossings", "trim", crossings, paths, names, TRIM, failures))
 
-    out.append("\n5 Failures\n----------\n\n")
-    if failures:
-        out.append("The following crossing runs missed some or all of their figures, for the reason given.\n\n")
-        for label, corner, path in failures:
-            folder = build / "crossings" / path
-            reasons = failure_lines(folder) if folder.is_dir() else ["no run folder"]
-            out.append(f"- {label} at {corner}: {'; '.join(reasons)}\n")
-    else:
-        out.append("Every crossing run printed its figures.\n")
+    out.append("\n" + FAILURES_TITLE)
+    out.append(failure_list([failure_line(build / "crossings" / path, label, corner)
+                             for label, corner, path in failures]))
 
-    out.append(f"""
-6 Mismatch
-----------
-
+    out.append(f"""{MISMATCH_TITLE}
 The trim bench ran with 30 mismatch samples at tt and at slow_cold (make mismatch, configuration signoff/keireg.toml with the core extracted) at commit {commits['mismatch']}. CI runs 10 samples at each of the three corners. The worst value is the lowest for the lowest trimmed output, the highest for the highest, and the largest magnitude for the untrimmed error.
 
 """)
@@ -303,28 +334,89 @@ The block benches of the three drawn cells ran at tt on the schematic (signoff/c
     out.append(table("Drawn cells at tt", ["figure", "schematic", "extracted"], rows))
 
     out.append("""
-8 PTAT monitor
---------------
+8 PTAT probe
+------------
 
-The AC benches read I_P from a unit copy on PG whose source and bulk are on VIN. The monitor bench (make compare) runs the psrr deck with and without it, with the core extracted.
+The AC benches read I_P from the PTAT probe, a unit copy of the PTAT mirror on PG whose source and bulk are on VIN. The psrr_probe bench (make compare) runs the psrr deck with and without it, with the core extracted.
 
 """)
     rows = []
     for corner in ("tt", "slow_cold", "fast_hot"):
-        found = compare.get(f"monitor/spec/monitor/{corner}", {})
+        found = compare.get(f"psrr_probe/spec/psrr_probe/{corner}", {})
         rows.append([corner] + [f"{found[name]:.2f}" if name in found else "failed"
-                                for name in ("psrr_monitor_db", "psrr_no_monitor_db", "monitor_effect_db")])
-    out.append(table("Supply rejection at 1 kHz and 20 uA", ["corner", "with monitor (dB)", "without (dB)", "difference (dB)"], rows))
+                                for name in ("psrr_probe_db", "psrr_no_probe_db", "probe_effect_db")])
+    out.append(table("Supply rejection at 1 kHz and 20 uA", ["corner", "with probe (dB)", "without (dB)", "difference (dB)"], rows))
     return "".join(out)
+
+
+# ------------------------------------------------------------------------------
+# Loop alone
+# ------------------------------------------------------------------------------
+# A new loop run replaces section 3, the loop's commit and the loop's lines in
+# section 5 of a written record. Every other section keeps the runs it was made
+# from, which need not be in this build.
+
+def rewrite_loop(text, build, config=ROOT / CROSSINGS):
+    build = Path(build)
+    figures = build / "crossings/figures.csv"
+    runs = read_figures(figures)
+    if not any(run.startswith(LOOP_RUN) for run in runs):
+        raise RecordError(f"{figures}: holds no loop run")
+    commit = read_commit(build / "crossings/loop.commit")
+    names = [corner["name"] for corner in crossing_corners(config)]
+    failures = []
+    section = loop_section(runs, names, failures)
+
+    # section 3
+    start = only_once(text, LOOP_TITLE)
+    stop = only_once(text, TRIM_TITLE)
+    if stop < start:
+        raise RecordError("the record's trim section comes before its loop section")
+    text = text[:start] + section + text[stop:]
+
+    # commit
+    text, count = LOOP_COMMIT.subn(lambda match: match.group(1) + commit, text)
+    if count != 1:
+        raise RecordError(f"the record's commit table has {count} loop rows, expected one")
+
+    # section 5
+    start = only_once(text, FAILURES_TITLE) + len(FAILURES_TITLE)
+    stop = only_once(text, MISMATCH_TITLE)
+    body = text[start:stop]
+    if body == NO_FAILURES:
+        lines = []
+    elif body.startswith(FAILURES_FOUND):
+        lines = []
+        for line in body[len(FAILURES_FOUND):].splitlines(keepends=True):
+            if line.startswith("- "):
+                lines.append(line)
+            elif lines:
+                lines[-1] += line
+            else:
+                raise RecordError(f"the record's failure list starts with '{line.strip()}'")
+    else:
+        raise RecordError("the record's failure section is neither a list nor its empty sentence")
+    kept = [line for line in lines if not line.startswith("- loop at ")]
+    trim = next((index for index, line in enumerate(kept) if line.startswith("- trim at ")), len(kept))
+    loop = [failure_line(build / "crossings" / path, label, corner) for label, corner, path in failures]
+    return text[:start] + failure_list(kept[:trim] + loop + kept[trim:]) + text[stop:]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write the crossing and mismatch record.")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.rst"))
+    parser.add_argument("--loop", action="store_true",
+                        help="rewrite only the loop section, its commit and its failures in the record at --out")
     args = parser.parse_args()
     try:
-        text = record(args.build)
+        if args.loop:
+            out = Path(args.out)
+            if not out.is_file():
+                raise RecordError(f"{out}: missing, so there is no record to rewrite")
+            text = rewrite_loop(out.read_text(), args.build)
+        else:
+            text = record(args.build)
     except RecordError as error:
         sys.exit(f"crossings.py: {error}")
     Path(args.out).write_text(text)

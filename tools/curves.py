@@ -13,7 +13,7 @@ import numpy as np
 import spicerun
 import trim
 from measure import MeasureError, closest_code, parse_values, peak, read_wrdata
-from monitor import PROBE, probe_text
+from psrr_probe import PROBE, probe_text
 
 ROOT = spicerun.ROOT
 ESR = 0.1

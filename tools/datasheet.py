@@ -508,7 +508,8 @@ def read_model(folder, corners):
 PROTECTION = [
     ("output current limit, VOUT shorted through 1 Ohm (current from VIN)", "short", "run.log", "short_iin_ua", "uA", "{:.0f}"),
     ("highest current from VIN during the short", "short", "run.log", "short_iin_peak_ua", "uA", "{:.0f}"),
-    ("output peak after the short is released", "short", "run.log", "short_peak_v", "V", "{:.4f}"),
+    ("output peak after the short is released, untrimmed code 4", "short", "run.log", "short_peak_v", "V", "{:.4f}"),
+    ("overshoot above the final output after the short", "short", "run.log", "short_overshoot_mv", "mV", "{:.1f}"),
     ("recovery to within 2 % after the short", "short", "run.log", "short_recovery_ms", "ms", "{:.3f}"),
     ("wake-up inrush, highest current from VIN after PD release", "wakeup", "command.log", "charge_ua", "uA", "{:.0f}"),
 ]

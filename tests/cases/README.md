@@ -39,3 +39,6 @@ Inputs written for the measurement tests.
 | runtime/ci_times_good.txt | what .ci/run writes after make test: a wall line of 1083 s, a cores line and bash's two times lines (shell, then children), 122 min 43.365 s of CPU in all (122.7 min), on 8 cores |
 | runtime/ci_times_garbled.txt | the same with the shell's line cut to one value |
 | runtime/ci_times_no_wall.txt | the same without its wall line |
+| crossings_corners.toml | a crossing configuration's corners cut to tt, ss_cold_1v5 and sf_hot |
+| crossings_runs/ | crossings, mismatch and compare folders of make crossings, make mismatch and make compare at those two corners, made by a short script: every block figure except the erramp wake-up at ss_cold_1v5 (stopped by hand), a loop run from before the VIN of each code was printed, the trim at ss_cold_1v5 only, three mismatch samples at tt and slow_cold, and the drawn cells and the PTAT probe's psrr runs |
+| crossings_loop_run/ | figures.csv and loop.commit of a later loop run at the two corners with the VIN of each code, code 7 raised to 1.700 V at ss_cold_1v5 and 20 uA |
