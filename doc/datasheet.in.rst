@@ -167,6 +167,8 @@ The wake-up current limit of the amplifier also limits the output current. The s
 4.2 PD input
 ~~~~~~~~~~~~
 
+PD drives a Schmitt trigger of starved stacks, and full-strength inverters restore its output and drive the power-down lines PDI and PDB of every block. The inputs block bench (benches/blocks/inputs.sp) supplies the inputs block from a source of its own, so that its current is read alone, with PDI, PDB and the trim lines loaded by the other blocks. It ramps PD from VSS to VIN and back in 5 ms and steps it with 100 ns edges through 10 kOhm, at VIN 1.5 and 3.3 V and at each corner of the CI run of section 1. The other blocks are represented by every device whose gate sits on PDI, PDB or a trim line. Levels are shares of VIN, read where PDI crosses VIN/2, and the delay runs from the pin's crossing of its level to the later of PDI and PDB reaching 10 or 90 % of VIN. Rows pd_hysteresis, pd_edge and pd_pin_current of section 4 hold the hysteresis, the delay and the current.
+
 @PD_INPUT@
 
 4.3 Blocks against hand analysis

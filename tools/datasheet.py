@@ -560,6 +560,10 @@ def protection_table(figures):
 
 # PD input from the inputs block bench: (quantity, figure, unit, format)
 PD_INPUT = [
+    ("rising switching level, VIN 1.5 V", "pd_rise_share_1v5", "VIN", "{:.3f}"),
+    ("falling switching level, VIN 1.5 V", "pd_fall_share_1v5", "VIN", "{:.3f}"),
+    ("rising switching level, VIN 3.3 V", "pd_rise_share_3v3", "VIN", "{:.3f}"),
+    ("falling switching level, VIN 3.3 V", "pd_fall_share_3v3", "VIN", "{:.3f}"),
     ("hysteresis, least of VIN 1.5 and 3.3 V", "pd_hysteresis_share", "VIN", "{:.3f}"),
     ("current held between the rails, VIN 3.3 V", "pd_mid_current_ua", "uA", "{:.3f}"),
     ("delay from the pin's switching level to PDI and PDB", "pd_delay_us", "us", "{:.3f}"),

@@ -103,8 +103,8 @@ Further targets:
 | `make gmid` | writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff |
 | `make crossings` | runs the block benches, the loop and the trim at the crossing corners of signoff/crossings.toml (schematic); `CROSSING_BENCHES=trim` runs one bench again |
 | `make mismatch` | runs the trim with 30 mismatch samples at tt and slow_cold, core extracted |
-| `make compare` | runs the drawn cells' block benches at tt on schematic and extracted, and the psrr bench with and without its PTAT monitor |
-| `python3 tools/crossings.py` | writes doc/crossings.rst from the last three runs |
+| `make compare` | runs the drawn cells' block benches at tt on schematic and extracted, and the psrr bench with and without its PTAT probe (bench psrr_probe) |
+| `python3 tools/crossings.py` | writes doc/crossings.rst from the last three runs; with `--loop`, rewrites only its loop section from the last loop crossing run |
 
 The project needs ngspice 45 with OSDI, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages of requirements.txt, and signoff, the sign-off tool that judges every row of the specification at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
@@ -118,7 +118,7 @@ The repository is laid out as follows.
 | benches/ | ngspice decks of the regulator, the block benches in benches/blocks/, and the curves decks in benches/curves/ |
 | model/ | keireg.va, the Verilog-A model |
 | layout/ | core.py, the gdstk script that draws the core from the kit's PCells |
-| tools/ | gm/ID sweep, production trim, the command benches (function, trim, wake-up, line step, monitor, model, curves, pins, harvester), measurement code, plots, and the generators of the crossing record and the datasheet |
+| tools/ | gm/ID sweep, production trim, the command benches (function, trim, wake-up, line step, psrr probe, slow PD, model, curves, pins, harvester), the CPU table by bench, measurement code, plots, and the generators of the crossing record and the datasheet |
 | tests/ | pytest cases of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (keireg, keireg_core, crossings), the copies of the locked limits, and the pending list |
 | doc/ | the datasheet and its template, design review, design failures, the crossing, pin and harvester records, and the figures |
