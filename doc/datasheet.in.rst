@@ -8,13 +8,13 @@ keireg nanowatt LDO regulator
 1 Description
 -------------
 
-keireg is a low-dropout regulator hard macro in IHP SG13G2. It holds 1.20 V for the always-on logic of a harvester-powered sensor chip from a storage capacitor at 1.5 to 3.3 V, and delivers 0 to 20 uA into a 100 nF board capacitor with 10 to 100 mOhm ESR from 0 to 70 C. Its own ground current is about 200 nA at 1.8 V. A PD pin shuts the regulator down, and three static TRIM pins select one of eight output taps.
+keireg is a low-dropout regulator hard macro in IHP SG13G2. It holds 1.20 V for the always-on logic of a harvester-powered sensor chip from a storage capacitor at 1.5 to 3.3 V, and delivers 0 to 20 uA into a 100 nF board capacitor with 10 to 100 mOhm ESR from 0 to 70 C. Its own ground current is about 200 nA at 1.8 V. A PD pin with a Schmitt input shuts the regulator down, and three static TRIM pins select one of eight output taps.
 
 Every bias in the macro is a copy of one PTAT unit current I_P of 20 nA at 27 C, set by a weak-inversion beta multiplier (an hv NMOS pair of 1:8) across the rhigh resistor R_P. A cascoded copy of I_P flows through an lv PMOS diode and a PTAT resistor R_T ratioed to R_P, which together form VREF at 0.50 V behind a 3 pF MIM filter. A cascoded OTA compares VREF with the selected tap of the output divider. Its output current flows into an lv NMOS diode that the gate driver mirrors, and the pass device mirrors the driver current 750 times through a VIN-referenced diode at its gate.
 
 The OTA tail grows with a 1:19 sense copy of the pass current, limited to 60 I_P, so the internal poles rise with the load while the 100 nF output capacitor sets the dominant pole. No Miller capacitor is used, and the loop does not rely on the ESR zero. A PTAT bleed into the pass gate, matched by a pedestal into the driver's diode, keeps the driver's leakage from turning the pass device on at no load. The bias lines PG and PC are bypassed to VIN, so a fast VIN edge does not disturb the copies of I_P.
 
-The block diagram shows the five blocks and their signals.
+The block diagram shows the blocks and their signals. The inputs block, not drawn, holds the PD Schmitt stage, its PDI and PDB drivers and the TRIM inverters.
 
 ::
 
@@ -23,10 +23,13 @@ The block diagram shows the five blocks and their signals.
       ┌───┴───┐ I_P  ┌───┴───┐ tail  ┌───┴────┐ GATE  ┌────────┴───────┐     │
       │ ptat  ├─────►│ bias  ├──────►│ erramp ├──────►│ pass           │     │
       │ start │      │       │       │ OTA +  │ TAIL  │ PMOS, divider, ├──── VOUT ── 100 nF
-      └───┬───┘      └───────┘       │ driver │◄──────┤ tap mux, PD    │         + ESR
-          │ I_P      ┌───────┐ VREF  │        │  FB   └───┬─────┬──────┘
-          └─────────►│ vref  ├──────►│        │◄──────    │     │
-                     └───────┘       └────────┘       TRIM[2:0] PD
+      └───┬───┘      └───────┘       │ driver │◄──────┤ tap mux        │         + ESR
+          │ I_P      ┌───────┐ VREF  │        │  FB   └────────▲───────┘
+          └─────────►│ vref  ├──────►│        │◄──────         │ trim lines
+                     └───────┘       └────────┘       ┌────────┴───────┐
+                          PDI, PDB to every block ◄───┤ inputs         │◄── PD
+                                                      │ Schmitt, TRIM  │◄── TRIM[2:0]
+                                                      └────────────────┘
 
 @RUN@
 
@@ -56,7 +59,7 @@ The macro has the pins below. PD and the TRIM pins are CMOS inputs at VIN level 
      - ground and substrate
    * - PD
      - input
-     - VIN level (section 2.1)
+     - Schmitt, VIN level (section 2.1)
      - high shuts the regulator down
    * - TRIM2, TRIM1, TRIM0
      - input
@@ -66,7 +69,7 @@ The macro has the pins below. PD and the TRIM pins are CMOS inputs at VIN level 
 2.1 Pin levels
 ~~~~~~~~~~~~~~
 
-The pin bench ramps each pin from VSS to VIN and back with the regulator running, at VIN 1.5 and 3.3 V and the three corners of section 3.3 (make pins at commit 1a93d14 with ptat, vref and erramp extracted and bias and pass as schematics, recorded in the PD and TRIM inputs record, doc/pins.rst). The recommended levels below keep 0.1 VIN outside the worst switching band of that run. Mismatch was not simulated.
+The pin bench ramps each pin from VSS to VIN and back with the regulator running, at VIN 1.5 and 3.3 V and the three corners of section 3.3 (make pins, recorded with the commit and netlists of its run in the PD and TRIM inputs record, doc/pins.rst). The recommended levels below keep 0.1 VIN outside the worst switching band of that run. Mismatch was not simulated.
 
 .. list-table:: Recommended input levels
    :header-rows: 1
@@ -76,15 +79,15 @@ The pin bench ramps each pin from VSS to VIN and back with the regulator running
      - High
      - Worst current held between the rails
    * - PD
-     - below 0.25 VIN
-     - above 0.6 VIN
-     - 154 uA (tt, 3.3 V)
+     - below 0.2 VIN
+     - above 0.8 VIN
+     - 0.58 uA (tt, 3.3 V)
    * - TRIM2, TRIM1, TRIM0
      - below 0.3 VIN
      - above 0.65 VIN
      - 0.61 uA (fast_hot, 3.3 V)
 
-The TRIM inverters are stacks of long, narrow devices, so a TRIM pin left between the rails draws under 1 uA. PD keeps a full-strength buffer, because a starved PD stage slowed the PD edge five times or more, so PD must be driven to the rails. A pin driven high from 1.2 V logic meets the high level only up to VIN 1.85 V for TRIM and 2.00 V for PD, so above that a level shifter to VIN is needed. At fast_hot and VIN 3.3 V a PD release ramped over 5 ms left the PTAT core off in that run (section 8), so PD should be released with a fast edge.
+PD enters a Schmitt trigger with a hysteresis of at least 0.22 VIN in that run, so a PD driven by a slow ramp or an RC gives one clean transition of the power-down lines (section 4.2). The TRIM inverters are stacks of long, narrow devices without hysteresis. Every input draws under 1 uA when left between the rails. A pin driven high from 1.2 V logic meets the high level only up to VIN 1.85 V for TRIM and 1.50 V for PD, so above that a level shifter to VIN is needed.
 
 3 Ratings
 ---------
@@ -133,7 +136,7 @@ The macro meets section 4 within the conditions below, which are the specificati
    * - temperature
      - 0 to 70 C
    * - PD and TRIM levels
-     - section 2.1, PD driven to the rails
+     - section 2.1
 
 A supply sag below VOUT drains the output capacitor into VIN through the pass channel. This lies outside the input range, and the macro has no reverse blocking (section 8).
 
@@ -265,7 +268,7 @@ Every item that is not met or not built stands in signoff/pending with its reaso
 8.3 Checks that do not apply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-keireg contains no synthesised logic. Its only digital functions, the static tap select and the PD inverters, are hv transistors inside the pass block and are simulated with the rest of the regulator. The logic checks of the specification (a self-checking bench around the model, a reset test in Icarus, the kit's OpenROAD flow, and its slack at the slow and fast corners) therefore do not apply, and none of them was run. signoff reports the checks below as not applicable, for the reasons it gives.
+keireg contains no synthesised logic. Its only digital functions, the static tap select in the pass block and the PD Schmitt stage and TRIM inverters in the inputs block, are hv transistors simulated with the rest of the regulator. The logic checks of the specification (a self-checking bench around the model, a reset test in Icarus, the kit's OpenROAD flow, and its slack at the slow and fast corners) therefore do not apply, and none of them was run. signoff reports the checks below as not applicable, for the reasons it gives.
 
 @NOT_APPLICABLE@
 

@@ -1,10 +1,10 @@
 # keireg
 
-keireg is a nanowatt low-dropout regulator hard macro in IHP SG13G2. It holds 1.20 V for the always-on logic of a harvester-powered sensor chip from a storage capacitor at 1.5 to 3.3 V, delivers 0 to 20 uA into a 100 nF board capacitor, and draws about 200 nA itself. A PD pin shuts it down, and three static trim pins pick one of eight output taps.
+keireg is a nanowatt low-dropout regulator hard macro in IHP SG13G2. It holds 1.20 V for the always-on logic of a harvester-powered sensor chip from a storage capacitor at 1.5 to 3.3 V, delivers 0 to 20 uA into a 100 nF board capacitor, and draws about 200 nA itself. A PD pin with a Schmitt input shuts it down, and three static trim pins pick one of eight output taps.
 
 Every bias comes from one PTAT unit current I_P of 20 nA, set by a weak-inversion beta multiplier across an rhigh resistor. A cascoded copy of I_P in an lv PMOS diode plus a PTAT resistor term ratioed to the PTAT resistor forms VREF at 0.50 V, filtered by 3 pF of MIM. A cascoded OTA compares VREF with a divider tap. Its output current flows into an lv NMOS diode that the gate driver mirrors, and the pass device mirrors the driver current 750 times through a VIN-referenced diode at its gate. The OTA tail grows with a 1:19 sense copy of the pass current, limited to 60 I_P, so the internal poles rise with the load and the 100 nF output capacitor sets the dominant pole at every load without a Miller capacitor. A PTAT bleed into the pass gate, matched by a pedestal into the driver's diode, keeps the driver's leakage from turning the pass device on at no load. The bias lines PG and PC are bypassed to VIN and kept nearly free of capacitance to ground, so a fast VIN edge does not spike the copies of I_P.
 
-The PTAT core, the reference and the error amplifier are drawn (layout/core.py) with the PTAT's 1:8 pair as a common centroid, the OTA input pair cross-coupled, matched mirrors interdigitated with dummies and the two resistor rows facing each other. Every row of the specification is simulated with these three cells extracted and the bias network and the pass block as schematics with wire loads. A Verilog-A model of the macro, whose parameters come from block simulations at each corner, is held to the transistors within 5 mV and runs the long harvester cycle, and doc/datasheet.rst is the macro's datasheet.
+The PTAT core, the reference and the error amplifier are drawn (layout/core.py) with the PTAT's 1:8 pair as a common centroid, the OTA input pair cross-coupled, matched mirrors interdigitated with dummies and the two resistor rows facing each other. Every row of the specification is simulated with these three cells extracted and the inputs block, the bias network and the pass block as schematics with wire loads. A Verilog-A model of the macro, whose parameters come from block simulations at each corner, is held to the transistors within 5 mV and runs the long harvester cycle, and doc/datasheet.rst is the macro's datasheet.
 
 ![Drawn core: ptat, vref and erramp](doc/core_layout.png)
 
@@ -14,10 +14,13 @@ The PTAT core, the reference and the error amplifier are drawn (layout/core.py) 
    ┌───┴───┐ I_P  ┌───┴───┐ tail  ┌───┴────┐ GATE  ┌────────┴───────┐     │
    │ ptat  ├─────►│ bias  ├──────►│ erramp ├──────►│ pass           │     │
    │ start │      │       │       │ OTA +  │ TAIL  │ PMOS, divider, ├──── VOUT ── 100 nF
-   └───┬───┘      └───────┘       │ driver │◄──────┤ tap mux, PD    │         + ESR
-       │ I_P      ┌───────┐ VREF  │        │  FB   └───┬─────┬──────┘
-       └─────────►│ vref  ├──────►│        │◄──────    │     │
-                  └───────┘       └────────┘       TRIM[2:0] PD
+   └───┬───┘      └───────┘       │ driver │◄──────┤ tap mux        │         + ESR
+       │ I_P      ┌───────┐ VREF  │        │  FB   └────────▲───────┘
+       └─────────►│ vref  ├──────►│        │◄──────         │ trim lines
+                  └───────┘       └────────┘       ┌────────┴───────┐
+                       PDI, PDB to every block ◄───┤ inputs         │◄── PD
+                                                   │ Schmitt, TRIM  │◄── TRIM[2:0]
+                                                   └────────────────┘
 ```
 
 ## Ports
@@ -29,7 +32,7 @@ The macro has the ports below. PD and TRIM are CMOS inputs at input level with n
 | VIN | supply | 1.5 to 3.3 V | input from the storage capacitor |
 | VOUT | output | 1.20 V | regulated output, 100 nF external, 10 to 100 mOhm ESR |
 | VSS | ground | 0 V | ground and substrate |
-| PD | input | below 0.25 VIN or above 0.6 VIN, driven to the rails | high shuts the regulator down; draws up to 154 uA held between the rails at 3.3 V |
+| PD | input | Schmitt, below 0.2 VIN or above 0.8 VIN | high shuts the regulator down; under 0.6 uA held between the rails at 3.3 V, one clean transition for any ramp |
 | TRIM2, TRIM1, TRIM0 | input | below 0.3 VIN or above 0.65 VIN | static tap code, under 0.7 uA held between the rails, TRIM2 the MSB, VOUT = 1.20 V x (1 + 0.035 (code - 3.5)) |
 
 ## Results
@@ -72,7 +75,7 @@ CI must end within 25 minutes on 8 cores and use at most 150 CPU-minutes in all,
 
 The block figures of the drawn cells at tt, schematic against extracted, the crossing runs and the 30-sample mismatch run of the trim are in doc/crossings.rst, each naming its run.
 
-keireg has no synthesised logic. Its only digital function is the static tap select and the PD buffer, built from transistors and simulated with the rest of the regulator, so the logic checks of the specification (a self-checking bench, a reset test in Icarus, the OpenROAD flow and its slack) do not apply. signoff prints its logic, liberty, arcs and reference checks as N/A for that reason.
+keireg has no synthesised logic. Its only digital functions are the static tap select and the input stages (the PD Schmitt trigger with its drivers and the TRIM inverters), built from transistors and simulated with the rest of the regulator, so the logic checks of the specification (a self-checking bench, a reset test in Icarus, the OpenROAD flow and its slack) do not apply. signoff prints its logic, liberty, arcs and reference checks as N/A for that reason.
 
 ## Model
 
@@ -114,7 +117,7 @@ The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block, and keireg.spice, the top of instances only |
+| circuits/ | one hand-written SPICE subcircuit a block (inputs, ptat, vref, bias, erramp, pass), and keireg.spice, the top of instances only |
 | benches/ | ngspice decks of the regulator, the block benches in benches/blocks/, and the curves decks in benches/curves/ |
 | model/ | keireg.va, the Verilog-A model |
 | layout/ | core.py, the gdstk script that draws the core from the kit's PCells |
