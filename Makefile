@@ -82,7 +82,7 @@ FIGURES           = for log in $(1)/*/spec/*/*/run.log $(1)/*/spec/*/*/command.l
 	  awk -v run="$$run" '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$$/ { sub(/ *= */, " "); print run "," $$1 "," $$2 }' "$$log"; \
 	done > $(1)/figures.csv
 
-.PHONY: crossings mismatch compare curves plots datasheet harvester pins
+.PHONY: crossings mismatch compare curves plots datasheet harvester pins pdramps
 
 # block benches, the loop at 0 and 20 uA and trim at every crossing corner
 # One bench can be run again alone (make crossings CROSSING_BENCHES=trim); each
@@ -170,6 +170,15 @@ harvester: model
 pins: model
 	@status=0; signoff sim $(CONFIG) pins --corner tt,slow_cold,fast_hot -j 2 --out build/pins > build/pins.txt 2>&1 || status=1; \
 	git rev-parse HEAD > build/pins/commit; \
-	git diff --quiet HEAD -- circuits benches tools || echo "with uncommitted changes in circuits, benches or tools" >> build/pins/commit; \
+	[ -z "$$(git status --porcelain -- circuits benches tools)" ] || echo "with uncommitted changes in circuits, benches or tools" >> build/pins/commit; \
 	grep -h 'command of bench' build/pins.txt; \
-	$(PYTHON) tools/pins.py --record; exit $$status
+	$(PYTHON) tools/pins.py --record || status=1; exit $$status
+
+# slow PD bench with 50 ms ramps at the three corners, recorded with the pins
+pdramps: model
+	@status=0; PDSLOW_RAMP_MS=50 PDSLOW_TRAINS=both signoff sim $(CONFIG) pdslow --corner tt,slow_cold,fast_hot -j 2 --out build/pdramps \
+	  > build/pdramps.txt 2>&1 || status=1; \
+	git rev-parse HEAD > build/pdramps/commit; \
+	[ -z "$$(git status --porcelain -- circuits benches tools)" ] || echo "with uncommitted changes in circuits, benches or tools" >> build/pdramps/commit; \
+	grep -h 'command of bench' build/pdramps.txt; \
+	$(PYTHON) tools/pins.py --record || status=1; exit $$status

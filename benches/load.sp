@@ -25,7 +25,9 @@ Resr    esrnode 0 0.1
 Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
-tran 1u 30m uic
+* The default maximum step is the 1 us print step; the PWL corners are breakpoints,
+* so 10 us gives the same figures (tt: 8.624 against 8.623 mV) in a sixth of the time.
+tran 1u 30m 0 10u uic
 meas tran before avg v(VOUT) from=24m to=25m
 meas tran lowest min v(VOUT) from=25m to=30m
 meas tran after avg v(VOUT) from=29m to=30m

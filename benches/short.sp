@@ -35,7 +35,8 @@ Xdut    VIN VOUT 0 PD TRIM2 TRIM1 TRIM0 keireg
 
 .control
 save v(VOUT) i(Vsup)
-tran 1u 10m uic
+* 10 us maximum step; the short's PWL corners are breakpoints
+tran 1u 10m 0 10u uic
 let iin = -i(Vsup)
 
 * windows

@@ -65,7 +65,7 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
    With both stages of the PD buffer made of starved stacks like the TRIM inputs, a PD pin held at its switching level still drew 60 uA at 3.3 V (pin bench, tt), because PDB and PDI then sat between the rails and half-switched the power-down switches of the other blocks. The PD edge also slowed from 0.05 to 0.33 us at 3.3 V and from 0.065 to 0.94 us at 1.5 V. A starved Schmitt trigger with full-strength drivers drew 0.34 uA but still slowed the edge to 0.25 to 0.79 us. PD keeps its full-strength buffer, and a starved PD input would need hysteresis that switches the lines sharply.
 
 4.7 Slow PD release at fast_hot
-   At fast_hot and VIN 3.3 V, PD ramped from VIN to VSS in 5 ms left I_P at 0.011 nA (pin bench). The start-up kick reached 40 nA and collapsed while PDB and PDI were still between the rails, and the fast PD pulse at the end of the run restarted the core. The same happens with the former TRIM inputs. It is not fixed yet and stands in signoff/pending.
+   At fast_hot and VIN 3.3 V, PD ramped from VIN to VSS in 5 ms left I_P at 0.011 nA (pin bench). The start-up kick reached 40 nA and collapsed while PDB and PDI were still between the rails, and the fast PD pulse at the end of the run restarted the core. The same happens with the former TRIM inputs. It was fixed by the Schmitt PD input of section 9.1, after which the slow-PD bench (row pd_slow_ptat) gives I_P of 34.0 nA after every slow release at fast_hot.
 
 5 Simulation
 ------------
@@ -130,3 +130,28 @@ Each note gives the failure as it was seen in simulation, its cause and the fix 
 
 8.3 Output following VIN in power-down
    The same run showed VOUT at 0.106 V with VIN at 0.106 V and PD asserted, because the pins' switching width was a fixed 20 mV, so at so low a VIN the PD level read only partly high and let the pass current through. The width now scales with VIN, and VOUT before the first release is 0.8 mV.
+
+9 Inputs block
+--------------
+
+9.1 Schmitt feedback taken from PDB
+   The first Schmitt PD stage took its feedback from PDB, after the restoring inverter and the driver. On a slow ramp its internal node pd_s then crept for 14 us through the restoring inverter's trip point and drew 30 to 160 uA there (tt, 3.3 V, inputs block exploration run). The feedback stacks are now gated by pd_s itself, so pd_s regenerates as soon as it leaves its rail, and the time spent above 1 uA fell to 0.03 to 0.58 us. The inputs block bench gives at most 0.58 uA held between the rails (row pd_pin_current) and a hysteresis of at least 0.219 VIN (row pd_hysteresis).
+
+9.2 Timestep too small at the Schmitt flip
+   In whole-regulator transients with PD on a slow ramp, ngspice stepped up to the onset of the Schmitt flip and then stopped with timestep too small: at 20 us maximum steps at VIN 1.5 V at all three corners, at 5 us at fast_hot and 3.3 V, and once at 2 us at slow_cold and 3.3 V. Neither itl4 of 40 or 100, trap integration, gmin 1e-10, rshunt, chgtol 1e-17 or 1e-18, reltol 2e-4, a 10 Ohm supply nor a slower restoring inverter helped. A 10 fF MIM on pd_s cured the 1.5 V case at slow_cold alone and slows the 1.5 V edge by 12 to 15 %; it stays, because it costs nothing else. The slow-PD and pin benches now run at a 2 us maximum step and repeat a stopped run at 1 us and then 0.5 us. trtol=7 halved the pulse train's cost but also stopped once (fast_hot, 1.5 V).
+
+9.3 Inputs block bench measurements
+   Run as one long transient, the block bench's delays were quantised to 10 ns, because meas keeps seven digits of time, so each supply now has its own transient. The flip kicks the pin by a few millivolts through the gate capacitance, which gave negative ramp delays, so the levels are read on the source side of the 10 kOhm pin resistor.
+
+9.4 PD current in the pin record
+   The pin record first gave 227 to 249 uA held between the rails at 3.3 V, because it counted the crossover current of the restoring inverter and the drivers during the flip and the PTAT's start-up kick (1.75 uA for about 70 us at slow_cold and 1.5 V). The record now leaves out 2 us before to 200 us after each PDB switching, and gives 0.56 to 0.58 uA, as the inputs block bench does.
+
+10 Benches
+----------
+
+10.1 Loop bench in dropout
+   The loop bench judged codes 0, 4 and 7 at the corner's VIN whatever their output. At the crossing ss_hot_passives_bcs (VREF 12 % high) code 7 settled at 1.4998 V from 1.5 V in dropout, and the crossing run failed for want of a gain crossing. At slow_cold codes 4 and 7 also had less than 0.25 V of headroom. Each code now gets at least 0.25 V of headroom over its settled output, and the crossing gives 75.1 deg at no load with code 7 at VIN 1.77 V.
+
+10.2 Output peak after a short at an untrimmed code
+   The short-circuit bench runs at code 4, which at slow_cold settles at 1.3114 V because VREF is high there, so its peak after the short (equal to its final value) passed the 1.30 V of the wake-up peak although the output did not overshoot at all. The row therefore holds the overshoot above the final output (short_overshoot), and the peak is given in the datasheet.
+

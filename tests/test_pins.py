@@ -229,3 +229,146 @@ def test_record_names_the_dead_restart(tmp_path):
     text = pins.record(case_run("pins_run", tmp_path))
     assert "stayed off after the slow release of PD at fast_hot at 3.3 V" in text
     assert "slow_cold at" not in text.split("stayed off")[1].split(".")[0]
+
+
+def test_record_gives_hysteresis_of_each_pin(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path))
+    rows = text.split("Switching levels, hysteresis and mid-level current")[1]
+    assert "   * - PD\n     - tt\n     - 1.5\n     - 0.470\n     - 0.410\n     - 0.060\n" in rows
+    assert "The hysteresis of PD is at least 0.060 VIN" in text
+
+
+# ------------------------------------------------------------------------------
+# Slow PD ramps in the record
+# ------------------------------------------------------------------------------
+
+def test_record_without_ramp_runs_says_so(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path), tmp_path / "no_pdramps")
+    assert "The 50 ms PD ramps (make pdramps) have not been run for this record." in text
+
+
+def test_record_ramps_worst_error_and_lowest_current(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path), case_run("pins_ramps", tmp_path))
+    section = text.split("5 Slow PD ramps")[1]
+    assert "   * - fast_hot\n     - 3.3\n     - 34\n     - 34\n     - 34\n     - 34\n     - 0.001\n     - 0.05\n" in section
+    assert "The worst output error is 0.05 % and the lowest PTAT current after a release 13.6 nA, so every release shown met" in section
+
+
+def test_record_ramps_dead_core_is_named_unmet(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path), case_run("pins_ramps_dead", tmp_path))
+    section = text.split("5 Slow PD ramps")[1]
+    assert "The worst output error is 2.4 % and the lowest PTAT current after a release 0.011 nA, so not every release met" in section
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("pins_ramps_garbled", "not a number"),
+    ("pins_ramps_5ms", "5 ms, not 50 ms"),
+])
+def test_record_bad_ramp_runs_fail(folder, message, tmp_path):
+    with pytest.raises(MeasureError, match=message):
+        pins.record(case_run("pins_run", tmp_path), case_run(folder, tmp_path))
+
+
+def test_record_ramp_run_without_commit_fails(tmp_path):
+    ramps = case_run("pins_ramps", tmp_path)
+    (ramps / "commit").unlink()
+    with pytest.raises(MeasureError, match="commit: missing"):
+        pins.record(case_run("pins_run", tmp_path), ramps)
+
+
+# ------------------------------------------------------------------------------
+# Retry with a finer step
+# ------------------------------------------------------------------------------
+
+class Runs:
+    """spicerun.simulate stand-in that stops the first few runs for want of a step."""
+
+    def __init__(self, stops):
+        self.stops, self.decks = stops, []
+
+    def __call__(self, text, folder, name):
+        self.decks.append(text)
+        if len(self.decks) <= self.stops:
+            raise pins.spicerun.TimestepError(f"{name}: timestep too small")
+        return "done"
+
+
+def stepped(monkeypatch, tmp_path, stops):
+    runs = Runs(stops)
+    monkeypatch.setattr(pins.spicerun, "simulate", runs)
+    monkeypatch.setattr(pins.spicerun, "render", lambda template, setting, **fields: f"tran 10u 1m 0 {fields['MAXSTEP']} uic")
+    setting = type("Setting", (), {"folder": tmp_path})()
+    return runs, lambda: pins.simulate_stepped("benches/pins.sp", setting, "pins_1v5")
+
+
+def test_simulate_stepped_retries_with_finer_steps(monkeypatch, tmp_path):
+    runs, call = stepped(monkeypatch, tmp_path, 2)
+    assert call() == "done"
+    assert runs.decks == [f"tran 10u 1m 0 {step} uic" for step in pins.MAXSTEPS[:3]]
+    assert pins.MAXSTEPS[0] == "2u"
+
+
+def test_simulate_stepped_first_run_is_kept(monkeypatch, tmp_path):
+    runs, call = stepped(monkeypatch, tmp_path, 0)
+    assert call() == "done"
+    assert len(runs.decks) == 1
+
+
+def test_simulate_stepped_last_stop_fails(monkeypatch, tmp_path):
+    runs, call = stepped(monkeypatch, tmp_path, len(pins.MAXSTEPS))
+    with pytest.raises(MeasureError, match="timestep too small"):
+        call()
+    assert len(runs.decks) == len(pins.MAXSTEPS)
+
+
+# ------------------------------------------------------------------------------
+# PD flips left out of the held current
+# ------------------------------------------------------------------------------
+
+def test_flips_give_a_window_around_each_crossing():
+    sweep = pins.Sweep(1e-3)
+    time = np.linspace(0.0, sweep.end, 140001)
+    line = np.where((time > 4e-3) & (time < 9e-3), 0.0, VIN)
+    windows = pins.flips(time, line, VIN / 2, sweep)
+    assert len(windows) == 2
+    for (start, stop), when in zip(windows, (4e-3, 9e-3)):
+        assert start == pytest.approx(when - pins.FLIP_BEFORE, abs=1e-7)
+        assert stop == pytest.approx(when + pins.FLIP_AFTER, abs=1e-7)
+    assert pins.flips(time, np.full_like(time, VIN), VIN / 2, sweep) == []
+    with pytest.raises(MeasureError, match="no samples"):
+        pins.flips(time[:1], line[:1], VIN / 2, sweep)
+
+
+def test_worst_excess_leaves_out_flip_windows_only():
+    sweep = pins.Sweep(1e-3)
+    time = np.linspace(0.0, sweep.end, 140001)
+    output = np.full_like(time, 10e-6)
+    extra = np.full_like(time, 0.5e-6)
+    extra[np.abs(time - 4e-3) < 1e-6] = 200e-6
+    extra[np.abs(time - 8e-3) < 1e-6] = 0.8e-6
+    skip = [(4e-3 - pins.FLIP_BEFORE, 4e-3 + pins.FLIP_AFTER)]
+    assert pins.worst_excess(time, extra, output, sweep, skip) == pytest.approx(0.8e-6)
+    assert pins.worst_excess(time, extra, output, sweep) == pytest.approx(200e-6)
+
+
+def test_record_ramp_run_that_stopped_is_named(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path), case_run("pins_ramps_stopped", tmp_path))
+    section = text.split("5 Slow PD ramps")[1]
+    assert "   * - fast_hot" not in section
+    assert "   * - slow_cold\n     - 3.3\n" in section
+    assert "The run at fast_hot gave no figures, because it stopped with the message 'pdslow_3v3: ngspice stopped with timestep too small" in section
+
+
+def test_run_failure_ignores_retries():
+    log = CASES / "pins_ramps_stopped/spec/pdslow/fast_hot/command.log.txt"
+    assert pins.run_failure(log, "pdslow.py").startswith("pdslow_3v3: ngspice stopped")
+    assert pins.run_failure(CASES / "pins_ramps/spec/pdslow/tt/command.log.txt", "pdslow.py") is None
+    with pytest.raises(MeasureError, match="missing"):
+        pins.run_failure(CASES / "pins_ramps/spec/pdslow/nowhere/command.log.txt", "pdslow.py")
+
+
+def test_record_ramp_run_cut_short_is_named(tmp_path):
+    text = pins.record(case_run("pins_run", tmp_path), case_run("pins_ramps_cut", tmp_path))
+    section = text.split("5 Slow PD ramps")[1]
+    assert "   * - tt" not in section
+    assert "The run at tt gave no figures, because it ended before it printed all its figures" in section

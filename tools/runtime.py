@@ -19,7 +19,7 @@ class RuntimeRecordError(Exception):
 # Every deck, signoff's run.sp and each deck a command bench writes, is written
 # just before its ngspice starts, and its log once it has ended. Each ngspice
 # runs on one thread, so the time between the two is its CPU time as long as the
-# machine is not loaded past its cores, which CI's job count keeps it from.
+# machine is not loaded past its cores.
 
 def deck_seconds(deck):
     """Seconds from writing a deck to writing its log beside it."""
@@ -92,7 +92,7 @@ def read_ci_times(path):
 
 
 def table_rows(totals):
-    """Rows of configuration, kind, bench, decks and minutes, costliest first."""
+    """Rows of configuration, kind, bench, decks and minutes, longest first."""
     rows = sorted(totals.items(), key=lambda item: -item[1][0])
     return [[config, kind, name, str(count), f"{seconds / 60:.1f}"] for (config, kind, name), (seconds, count) in rows]
 
@@ -121,11 +121,13 @@ def readme_block(build):
              f".ci/run took {wall / 60:.1f} minutes on {cores} cores and {cpu / 60:.1f} CPU-minutes in all "
              f"(user and system time of every process it started, as bash's times gives it). "
              f"A bench's time is the time from writing each of its decks to writing the deck's log, summed over "
-             f"corners, samples and decks: each ngspice runs on one thread, so this is its CPU time. "
-             f"The benches took {simulated / 60:.1f} of those minutes; the rest is pip, pytest, the layout, "
-             f"DRC, LVS and extraction, and signoff itself.")
+             f"corners, samples and decks, {simulated / 60:.1f} minutes in all. Each ngspice runs on one thread, so "
+             f"this is its CPU time where no more runs shared the machine than it has cores. Where more did (the "
+             f"model and slow-PD benches run decks side by side beside signoff's own jobs), the deck times stretch "
+             f"and their sum can exceed the CPU time above, which also holds pip, pytest, the layout, DRC, LVS, "
+             f"extraction and signoff itself.")
     rows = table_rows(totals)
-    lines = ["| Configuration | Kind | Bench | Decks | CPU-minutes |", "|---|---|---|---|---|"]
+    lines = ["| Configuration | Kind | Bench | Decks | Minutes |", "|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return intro + "\n\n" + "\n".join(lines)
 

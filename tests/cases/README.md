@@ -42,3 +42,9 @@ Inputs written for the measurement tests.
 | crossings_corners.toml | a crossing configuration's corners cut to tt, ss_cold_1v5 and sf_hot |
 | crossings_runs/ | crossings, mismatch and compare folders of make crossings, make mismatch and make compare at those two corners, made by a short script: every block figure except the erramp wake-up at ss_cold_1v5 (stopped by hand), a loop run from before the VIN of each code was printed, the trim at ss_cold_1v5 only, three mismatch samples at tt and slow_cold, and the drawn cells and the PTAT probe's psrr runs |
 | crossings_loop_run/ | figures.csv and loop.commit of a later loop run at the two corners with the VIN of each code, code 7 raised to 1.700 V at ss_cold_1v5 and 20 uA |
+| pins_ramps/ | commit and spec/pdslow/CORNER/command.log.txt of a make pdramps run at the three corners, written by hand: 50 ms ramps, code 4, the output 1.2 V after every release, I_P 20, 13.8 and 34 nA, output errors of hundredths of a percent |
+| pins_ramps_dead/ | the same run with the PTAT dead after the first ramp at fast_hot and 3.3 V (I_P 0.011 nA, output error 2.4 %) |
+| pins_ramps_garbled/ | the same run with the train's output error at slow_cold and 1.5 V not a number |
+| pins_ramps_5ms/ | the same run with 5 ms ramps, which the record must refuse |
+| pins_ramps_stopped/ | the same run whose fast_hot log ends with pdslow.py's message that ngspice stopped at 3.3 V |
+| pins_ramps_cut/ | the same run whose tt log ends before the 3.3 V figures, with no message |
