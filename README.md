@@ -102,7 +102,8 @@ Further targets:
 | `make curves` | runs the curves bench and the model bench at tt (build/curves, build/model) |
 | `make plots` | draws the typical curves of the last `make curves` into doc/*.png |
 | `make harvester` | runs the harvester charge-and-PD cycle on the model at tt (90 s of a 47 uF store charged from empty, PD from a 1.8/1.5 V supervisor, 20 uA bursts) and writes doc/harvester.rst and doc/harvester.png |
-| `make pins` | runs the PD and TRIM pin bench at the three corners and writes doc/pins.rst |
+| `make pins` | runs the PD and TRIM pin bench at the three corners and writes doc/pins.rst with the Schmitt levels, the current held between the rails and the PD edge |
+| `make pdramps` | runs the slow-PD bench with 50 ms PD ramps and the pulse train at both supplies at the three corners, and adds its result to doc/pins.rst |
 | `make gmid` | writes the gm/ID tables of the four MOS devices to build/gmid/ at tt, ss and ff |
 | `make crossings` | runs the block benches, the loop and the trim at the crossing corners of signoff/crossings.toml (schematic); `CROSSING_BENCHES=trim` runs one bench again |
 | `make mismatch` | runs the trim with 30 mismatch samples at tt and slow_cold, core extracted |
