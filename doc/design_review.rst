@@ -108,7 +108,7 @@ The plan was read for faults by reviewers who had only the specification and the
      - A TRIM pin held at 1.2 V with VIN at 3.3 V draws 12 to 14 uA and selects a wrong tap.
      - medium
      - The TRIM inverters are stacks of long, narrow units, so a TRIM pin held between the rails draws at most 0.61 uA and a pin at 1.2 V reads low up to VIN 1.85 V. PD keeps its full-strength buffer, because a starved PD stage slowed the PD edge by a factor of five or more, so PD must be driven to the rails (up to 154 uA held between them at 3.3 V). The recommended levels are in the datasheet's pin section and the pin record.
-     - pin bench (make pins, doc/pins.rst); PD's mid-level current stays open in signoff/pending
+     - pin bench (make pins, doc/pins.rst); PD's mid-level current since met through the Schmitt input of R25
    * - R18
      - CI took 19.2 min on 8 cores before any extraction, mostly in the loop bench, which ran its 15 ms settling transient three times per code.
      - medium
@@ -142,13 +142,13 @@ The plan was read for faults by reviewers who had only the specification and the
    * - R24
      - At fast_hot and VIN 3.3 V a PD released by a 5 ms ramp from VIN to VSS left the PTAT core dead (I_P 0.011 nA), because PDB and PDI sat between the rails while the start-up kick fired.
      - high
-     - @R24_FIX@
-     - @R24_COVER@
+     - PD has a Schmitt stage of starved stacks in a new inputs block, with a hysteresis of at least 0.22 VIN, and full-strength inverters drive PDB and PDI together, so any ramp gives one clean transition of each line within 0.5 us of the pin's crossing of its level.
+     - pdslow bench, PD ramped from VIN to VSS and back in 5 ms at 1.5 and 3.3 V and a train of ten 20 us pulses with 100 ns edges (rows pd_slow and pd_slow_ptat at three corners); inputs block bench (rows pd_hysteresis and pd_edge); make pdramps with 50 ms ramps (pin record); planted fault schmitt_feedback_gate.patch caught by pd_hysteresis
    * - R25
      - PD held between the rails drew up to 154 uA at 3.3 V.
      - medium
-     - @R25_FIX@
-     - @R25_COVER@
+     - The Schmitt stage's input stacks are 0.3/60 (NMOS) and 0.3/20 (PMOS), so PD held anywhere between the rails draws at most 0.58 uA at 3.3 V.
+     - inputs block bench (row pd_pin_current at fast_hot, at most 1 uA); pin bench (make pins, pin record)
    * - R26
      - The loop bench judged codes 0, 4 and 7 whatever their output, so at ss, 1.5 V, 70 C with rhigh bcs code 7 sat at 1.4998 V in dropout and the crossing run failed on a code the trim never selects. At slow_cold, codes 4 and 7 also had less than 0.25 V of headroom at 1.5 V.
      - low

@@ -467,16 +467,17 @@ def read_named_values(path, names):
 
 
 def run_folders(folder, corners):
-    """Run folders of a bench grouped by corner; a folder of no known corner is an error."""
+    """Run folders of a bench grouped by corner, named CORNER, CORNER_sample_N or
+    CORNER_PARAMETER_VALUE; a folder of no known corner is an error."""
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: missing")
     grouped = {corner: [] for corner in corners}
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-        match = re.fullmatch(r"(.+?)(?:_sample_(\d+))?", run.name)
-        if match[1] not in grouped:
+        owners = [corner for corner in corners if run.name == corner or run.name.startswith(corner + "_")]
+        if len(owners) != 1:
             raise DatasheetError(f"{run}: names no corner of the configuration")
-        grouped[match[1]].append(run)
+        grouped[owners[0]].append(run)
     empty = [corner for corner, runs in grouped.items() if not runs]
     if empty:
         raise DatasheetError(f"{folder}: no run at {', '.join(empty)}")
@@ -494,14 +495,19 @@ def read_trim(folder, corners):
     return levels
 
 
-def read_model(folder, corners):
-    """Model bench figures by corner; one run folder a corner, named as the corner."""
+def read_corner_runs(folder, corners, log, names):
+    """A bench's named figures by corner; one run folder a corner, named as the corner."""
     figures = {}
     for corner, runs in run_folders(folder, corners).items():
         if [run.name for run in runs] != [corner]:
             raise DatasheetError(f"{folder}: expected one run folder named {corner}, found {[run.name for run in runs]}")
-        figures[corner] = read_named_values(runs[0] / "command.log", MODEL_NAMES)
+        figures[corner] = read_named_values(runs[0] / log, names)
     return figures
+
+
+def read_model(folder, corners):
+    """Model bench figures by corner."""
+    return read_corner_runs(folder, corners, "command.log", MODEL_NAMES)
 
 
 # Output protection: (quantity, bench, log, figure, unit, format)
@@ -515,29 +521,12 @@ PROTECTION = [
 ]
 
 
-def corner_runs(folder, corners):
-    """Run folders of a bench by corner, named CORNER or CORNER_PARAMETER_VALUE..."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise DatasheetError(f"{folder}: missing")
-    grouped = {corner: [] for corner in corners}
-    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
-        owners = [corner for corner in corners if run.name == corner or run.name.startswith(corner + "_")]
-        if len(owners) != 1:
-            raise DatasheetError(f"{run}: names no corner of the configuration")
-        grouped[owners[0]].append(run)
-    empty = [corner for corner, runs in grouped.items() if not runs]
-    if empty:
-        raise DatasheetError(f"{folder}: no run at {', '.join(empty)}")
-    return grouped
-
-
 def read_protection(spec_folder, corners):
     """Each protection figure as [(run name, corner, value)] over every run of its bench."""
     figures = {}
     for _, bench, log, name, _, _ in PROTECTION:
         entries = []
-        for corner, runs in corner_runs(Path(spec_folder) / bench, corners).items():
+        for corner, runs in run_folders(Path(spec_folder) / bench, corners).items():
             for run in runs:
                 entries.append((run.name, corner, read_named_values(run / log, [name])[name]))
         figures[name] = entries
@@ -571,14 +560,8 @@ PD_INPUT = [
 
 
 def read_pd_input(folder, corners):
-    """PD input figures by corner; one inputs block run a corner."""
-    names = [name for _, name, _, _ in PD_INPUT]
-    figures = {}
-    for corner, runs in corner_runs(folder, corners).items():
-        if [run.name for run in runs] != [corner]:
-            raise DatasheetError(f"{folder}: expected one run folder named {corner}, found {[run.name for run in runs]}")
-        figures[corner] = read_named_values(runs[0] / "run.log", names)
-    return figures
+    """PD input figures by corner from the inputs block bench."""
+    return read_corner_runs(folder, corners, "run.log", [name for _, name, _, _ in PD_INPUT])
 
 
 def pd_input_table(figures, corners):
