@@ -8,12 +8,10 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 import spicerun
 import trim
 from measure import MeasureError, read_wrdata
-from pins import average, simulate_stepped, supply_name
+from pins import average, level_crossings, simulate_stepped, supply_name
 
 SUPPLIES = [1.5, 3.3]
 CODE = trim.NOMINAL_CODE
@@ -129,11 +127,7 @@ class Plan:
 
 def transitions(time, line, level, start, stop):
     """How many times a line crosses level between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
-    above = line[inside] > level
-    return int(np.count_nonzero(above[1:] != above[:-1]))
+    return len(level_crossings(time, line, level, start, stop))
 
 
 def reference_level(vout, nominal):

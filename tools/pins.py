@@ -181,12 +181,17 @@ def flips(time, line, level, sweep):
     FLIP_AFTER around it is no held current. The start-up kick of the PTAT core
     lasted about 70 us at slow_cold and 1.5 V.
     """
-    inside = np.nonzero((time >= sweep.rise) & (time <= sweep.end))[0]
+    return [(float(time[index]) - FLIP_BEFORE, float(time[index]) + FLIP_AFTER)
+            for index in level_crossings(time, line, level, sweep.rise, sweep.end)]
+
+
+def level_crossings(time, line, level, start, stop):
+    """Indices of the first sample past each crossing of level between start and stop."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
     if len(inside) < 2:
-        raise MeasureError(f"no samples between {sweep.rise:g} and {sweep.end:g} s")
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     above = line[inside] > level
-    found = inside[1:][above[1:] != above[:-1]]
-    return [(float(time[index]) - FLIP_BEFORE, float(time[index]) + FLIP_AFTER) for index in found]
+    return inside[1:][above[1:] != above[:-1]]
 
 
 def at_level(time, signal, pin, level, sweep):
