@@ -60,7 +60,7 @@ The macro has the pins below. PD and the TRIM pins are CMOS inputs at VIN level 
    * - PD
      - input
      - Schmitt, VIN level (section 2.1)
-     - high shuts the regulator down
+     - high shuts the regulator down; PD must be held high while VIN is below 1.5 V (section 3.2)
    * - TRIM2, TRIM1, TRIM0
      - input
      - VIN level (section 2.1)
@@ -139,6 +139,8 @@ The macro meets section 4 within the conditions below, which are the specificati
      - section 2.1
 
 A supply sag below VOUT drains the output capacitor into VIN through the pass channel. This lies outside the input range, and the macro has no reverse blocking (section 8).
+
+PD must be held high while VIN is below 1.5 V. Row startup brings the regulator up with PD low on a 100 ms ramp of VIN from 0 with the output capacitor empty, but no bench lets VIN sag below the input range while the regulator runs and return with PD low, so such a sag is not characterised. The supervisor of the harvester cycle (section 6) holds PD high below 1.5 V in this way.
 
 3.3 Corners
 ~~~~~~~~~~~

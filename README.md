@@ -32,7 +32,7 @@ The macro has the ports below. PD and TRIM are CMOS inputs at input level with n
 | VIN | supply | 1.5 to 3.3 V | input from the storage capacitor |
 | VOUT | output | 1.20 V | regulated output, 100 nF external, 10 to 100 mOhm ESR |
 | VSS | ground | 0 V | ground and substrate |
-| PD | input | Schmitt, below 0.2 VIN or above 0.8 VIN | high shuts the regulator down; under 0.6 uA held between the rails at 3.3 V, one clean transition for any ramp |
+| PD | input | Schmitt, below 0.2 VIN or above 0.8 VIN | high shuts the regulator down; PD must be held high while VIN is below 1.5 V (datasheet section 3.2); under 0.6 uA held between the rails at 3.3 V, one clean transition for any ramp |
 | TRIM2, TRIM1, TRIM0 | input | below 0.3 VIN or above 0.65 VIN | static tap code, under 0.7 uA held between the rails, TRIM2 the MSB, VOUT = 1.20 V x (1 + 0.035 (code - 3.5)) |
 
 ## Results
