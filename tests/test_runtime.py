@@ -80,6 +80,23 @@ def test_readme_block_from_a_run(tmp_path):
     block = runtime.readme_block(tmp_path)
     assert "commit 0123456" in block and "18.1 minutes on 8 cores" in block and "122.7 CPU-minutes" in block
     assert "| keireg | bench | loop | 1 | 5.0 |" in block
+    assert "It kept CI's limit of 25 minutes on 8 cores and 150 CPU-minutes." in block
+
+
+@pytest.mark.parametrize("wall, cores, cpu, expected", [
+    (1083.0, 8, 7363.0, "It kept CI's limit of 25 minutes on 8 cores and 150 CPU-minutes."),
+    (1600.0, 8, 7363.0, "It missed CI's limit of 25 minutes on 8 cores (signoff/pending, ci_time)."),
+    (1083.0, 8, 9100.0, "It missed CI's limit of 150 CPU-minutes (signoff/pending, ci_time)."),
+    (2739.0, 8, 18493.0, "It missed CI's limit of 25 minutes on 8 cores and 150 CPU-minutes (signoff/pending, ci_time)."),
+    (2739.0, 4, 7363.0, "It kept CI's limit of 150 CPU-minutes. The wall limit holds for 8 cores and was not judged on 4."),
+])
+def test_budget_sentence_judges_wall_and_cpu_apart(wall, cores, cpu, expected):
+    assert runtime.budget_sentence(wall, cores, cpu) == expected
+
+
+def test_budget_sentence_at_the_limits_is_kept():
+    assert runtime.budget_sentence(25 * 60, 8, 150 * 60).startswith("It kept")
+    assert runtime.budget_sentence(25 * 60 + 1, 8, 150 * 60).startswith("It missed")
 
 
 def test_readme_block_without_commit_fails(tmp_path):
